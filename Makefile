@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON ?= python3
+
+LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
+
+.PHONY: all setup logic dc test test-python test-rtl test-gates signoff clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: dc
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+logic: build/loop_logic.spice
+
+# whole modulator at tt: sinc2 mean and supply current
+dc: setup logic
+	signoff sim signoff/scileak.toml dc --corner tt
+
+test: setup test-python test-rtl test-gates logic signoff
+
+test-python: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status
+
+build/loop_logic.json build/loop_logic_gates.v: rtl/loop_logic.sv rtl/synth.tcl
+	mkdir -p build
+	LIBERTY=$(LIBERTY) RTL=rtl/loop_logic.sv JSON=build/loop_logic.json GATES=build/loop_logic_gates.v \
+		yosys -q -l build/loop_logic_synth.log -c rtl/synth.tcl
+
+build/loop_logic.spice: build/loop_logic.json rtl/write_spice.py
+	$(PYTHON) rtl/write_spice.py build/loop_logic.json $(STDCELL_SPICE) $@
+
+test-rtl:
+	mkdir -p build
+	iverilog -g2012 -o build/loop_logic_tb.vvp rtl/loop_logic.sv tests/loop_logic_tb.sv
+	vvp -n build/loop_logic_tb.vvp | tee build/loop_logic_tb.log
+	grep -q ' 0 failed$$' build/loop_logic_tb.log
+
+# the same testbench on the synthesised netlist, with the kit's cell models
+test-gates: build/loop_logic_gates.v
+	iverilog -g2012 -o build/loop_logic_gates_tb.vvp $(STDCELL_VERILOG) build/loop_logic_gates.v tests/loop_logic_tb.sv
+	vvp -n build/loop_logic_gates_tb.vvp | tee build/loop_logic_gates_tb.log
+	grep -q ' 0 failed$$' build/loop_logic_gates_tb.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+bias reference start-up from a supply ramp
+.include ../cells/bias.spice
+
+vsup sup 0 pwl(0 0 5u {vdd})
+rsup sup vdd 10
+xbias vdd 0 vbn vbp bias
+
+* one ota nmos as load, so the delivered current is watched too
+vload load 0 0.6
+XMload load vbn 0 0 sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+.tran 5n 50u
+.control
+run
+let ibias = -i(vsup)
+meas tran ifinal avg ibias from=45u to=50u
+let outside = abs(ibias - ifinal) - 0.02 * ifinal
+meas tran tsettle when outside=0 cross=last
+let settle = tsettle * 1e6
+let ifin = ifinal * 1e6
+echo bias_ua = $&ifin
+echo settle_us = $&settle
+quit
+.endc
+.end

@@ -1,0 +1,119 @@
+integrator common-mode start-up from railed outputs
+.include ../cells/bias.spice
+.include ../cells/clkgen.spice
+.include ../cells/bootswitch.spice
+.include ../cells/ota1.spice
+.include ../cells/ota2.spice
+.include ../cells/trim6.spice
+.include ../cells/integ1.spice
+.include ../cells/integ2.spice
+
+.param period=976.5625n
+
+* one modulator front end per initial state, trim code 0
+.subckt frontend vdd vdda1 vdda2 refp refn inp inn clk u1p u1n u2p u2n
+xbias vdd 0 vbn vbp bias
+xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
+xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 0 0 0 0 0 0 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
+xi2 vdd 0 vdda2 u1p u1n 0 0 refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
+
+* adder inputs, 300 fF a side on u1 and u2 while tracking
+XMa1 a1p p1 u1p 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa2 a1n p1 u1n 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa3 a2p p1 u2p 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa4 a2n p1 u2n 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa5 a1p p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa6 a1n p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa7 a2p p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa8 a2n p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCa1 a1p 0 cap_cmim w=14.1u l=14.1u
+XCa2 a1n 0 cap_cmim w=14.1u l=14.1u
+XCa3 a2p 0 cap_cmim w=14.1u l=14.1u
+XCa4 a2n 0 cap_cmim w=14.1u l=14.1u
+.ends
+
+* supplies, references and a held input of +VR/3 with the dac at +1/3
+vsup sup 0 {vdd}
+rsup sup vdd 1
+vsa1 sa1 0 {vdd}
+rsa1 sa1 vdda1 1
+vsa2 sa2 0 {vdd}
+rsa2 sa2 vdda2 1
+vrp rp 0 {vrefp}
+rrp rp refp 10
+vrn rn 0 {vrefn}
+rrn rn refn 10
+vip ip 0 {(vrefp+vrefn)/2+(vrefp-vrefn)/6}
+rip ip inp 50
+vin in 0 {(vrefp+vrefn)/2-(vrefp-vrefn)/6}
+rin in inn 50
+vck ck 0 pulse(0 {vdd} 0 2n 2n {0.48*period-2n} {period})
+rck ck clk 200
+
+* a split first integrator overdrives the second, so each integrator gets its own split copy.
+xlow vdd vdda1 vdda2 refp refn inp inn clk l1p l1n l2p l2n frontend
+xhigh vdd vdda1 vdda2 refp refn inp inn clk h1p h1n h2p h2n frontend
+xsplit1 vdd vdda1 vdda2 refp refn inp inn clk s1p s1n t2p t2n frontend
+xsplit2 vdd vdda1 vdda2 refp refn inp inn clk t1p t1n s2p s2n frontend
+.ic v(l1p)=0 v(l1n)=0 v(l2p)=0 v(l2n)=0
+.ic v(h1p)={vdd} v(h1n)={vdd} v(h2p)={vdd} v(h2n)={vdd}
+.ic v(s1p)={vdd} v(s1n)=0 v(s2p)={vdd} v(s2n)=0
+
+.tran 5n {40*period} uic
+.control
+save l1p l1n l2p l2n h1p h1n h2p h2n s1p s1n s2p s2n t1p t1n t2p t2n vsa1#branch vsa2#branch
+run
+linearize
+let period = 976.5625e-9
+let ncyc = 40
+
+* output common mode sampled late in phase 1, when it is passed on
+let step = 5e-9
+let worst1 = 0
+let worst2 = 0
+foreach state l h s
+  let cm1 = ({$state}1p + {$state}1n) / 2
+  let cm2 = ({$state}2p + {$state}2n) / 2
+  let final1 = cm1[floor(((ncyc - 1) * period + 0.44 * period) / step)]
+  let final2 = cm2[floor(((ncyc - 1) * period + 0.44 * period) / step)]
+  let last1 = 0
+  let last2 = 0
+  let k = 0
+  while k < ncyc
+    let index = floor((k * period + 0.44 * period) / step)
+    if abs(cm1[index] - final1) > 0.01
+      let last1 = k + 1
+    end
+    if abs(cm2[index] - final2) > 0.01
+      let last2 = k + 1
+    end
+    let k = k + 1
+  end
+  * a common mode that ends outside 0.3 to 0.8 V never settled, so it counts as the whole run
+  if final1 < 0.3 | final1 > 0.8
+    let last1 = ncyc + 1
+  end
+  if final2 < 0.3 | final2 > 0.8
+    let last2 = ncyc + 1
+  end
+  echo {$state}: $&last1 $&last2 final $&final1 $&final2
+  if last1 > worst1
+    let worst1 = last1
+  end
+  if last2 > worst2
+    let worst2 = last2
+  end
+end
+
+* each ota supply feeds four front ends
+meas tran iota1 avg vsa1#branch from={36*period} to={40*period}
+meas tran iota2 avg vsa2#branch from={36*period} to={40*period}
+let ota1 = -iota1 / 4 * 1e6
+let ota2 = -iota2 / 4 * 1e6
+echo cycles1 = $&worst1
+echo cycles2 = $&worst2
+echo ota1_ua = $&ota1
+echo ota2_ua = $&ota2
+quit
+.endc
+.end

@@ -1,0 +1,45 @@
+scileak whole modulator with a dc input
+.include ../cells/modulator.spice
+
+.param tclk=976.5625n tstart=1u cycles=192
+.param vcm={0.5*(vrefp+vrefn)} vfs={vrefp-vrefn}
+
+* supply ramp from zero, board references
+vdd vdd 0 pwl(0 0 {0.8*tstart} {vdd})
+vrp rpb 0 {vrefp}
+rrp rpb refp 10
+crp refp 0 10n
+vrn rnb 0 {vrefn}
+rrn rnb refn 10
+crn refn 0 10n
+
+* differential dc input through its source impedance
+vip ipb 0 {vcm+0.5*xin_fs*vfs}
+rip ipb inp 500
+cip inp 0 5p
+vin inb 0 {vcm-0.5*xin_fs*vfs}
+rin inb inn 500
+cin inn 0 5p
+
+* clock at 48% duty through its pad, reset released after two cycles
+vck ckb 0 pulse(0 {vdd} {tstart} 2n 2n {0.48*tclk-2n} {tclk})
+rck ckb clk 100
+cck clk 0 1p
+vrs rsb 0 pwl(0 0 {tstart+1.6*tclk} 0 {tstart+1.6*tclk+2n} {vdd})
+rrs rsb rst_n 1k
+crs rst_n 0 1p
+
+* trim code 24 (011000), injection and dither off
+xdut vdd 0 refp refn inp inn clk rst_n 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 dout0 dout1 modulator
+
+.tran 5n {tstart+cycles*tclk} 0 10n uic
+.meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
+.meas tran idd_ua param='-idd_avg*1e6'
+
+.control
+save v(clk) v(dout0) v(dout1) i(vdd)
+run
+wrdata dout.txt v(clk) v(dout0) v(dout1)
+quit
+.endc
+.end

@@ -1,0 +1,29 @@
+.subckt bootswitch vdd vss in out clk clkb
+
+* sampling switch
+Xms in gate out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; tau under 1 ns
+
+* boot capacitor
+Xcb top bottom cap_cmim w=8u l=8u  ; ten times gate node
+Xmbg bottom clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; fast precharge
+
+* the bottom plate follows in slowly so that out keeps up and the gate-drain voltage stays below vdd during a full-scale step
+Xmbi in gate bottom vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; tau near 30 ns
+
+* top plate recharge, n-well tied to top
+Xmc vdd gate top top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small charge per cycle
+
+* gate transfer and release
+Xmt top hold gate top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; fast gate rise
+Xmg gate hold bottom vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, loses contention
+
+* hold node, vdd while off and bottom while on
+Xmhu vdd clk hold vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; fast release
+Xmhp hold clkb bottom vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small node, modest size
+
+* wire loads
+Xw1 gate vss cparasitic c=1f
+Xw2 top vss cparasitic c=1f
+Xw3 bottom vss cparasitic c=1f
+Xw4 hold vss cparasitic c=0.5f
+.ends bootswitch

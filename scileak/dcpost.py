@@ -1,0 +1,34 @@
+import os
+import sys
+
+from .measure import MeasureError, read_wrdata, sample_codes, sinc2_mean, mean_error_pct
+
+WINDOW = 128
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        expected = float(os.environ["SIGNOFF_XIN_FS"])
+    except (KeyError, ValueError) as error:
+        print(f"dcpost: missing or unreadable setting {error}", file=sys.stderr)
+        return 2
+    try:
+        time, (clock, bit0, bit1) = read_wrdata(os.path.join(folder, "dout.txt"), 3)
+        codes = sample_codes(time, clock, (bit0, bit1), vdd)
+        if len(codes) < WINDOW:
+            raise MeasureError(f"{len(codes)} codes, the last {WINDOW} are needed")
+        mean = sinc2_mean(codes[-WINDOW:])
+    except MeasureError as error:
+        print(f"dcpost: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "codes.txt"), "w") as out:
+        out.write(" ".join(map(str, codes)) + "\n")
+    print(f"mean_fs = {mean:.6f}")
+    print(f"mean_error_pct = {mean_error_pct(mean, expected):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scileak.measure import (LEVELS, MeasureError, mean_error_pct, read_wrdata, rising_edges, sample_codes,
+                             sinc2_mean, sinc2_weights)
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def second_order_codes(x, cycles=192):
+    """Ideal second-order modulator with the product's 2-bit quantizer, for a DC input x."""
+    u1 = u2 = 0.0
+    codes = []
+    for _ in range(cycles):
+        y = x + 2 * u1 + u2
+        code = int(np.sum(y > np.array([-2 / 3, 0, 2 / 3])))
+        v = LEVELS[code]
+        u1, u2 = u1 + (x - v), u2 + u1
+        codes.append(code)
+    return codes
+
+
+def waveform(codes, period=976.5625e-9, duty=0.48, vdd=1.2, delay=5e-9, step=1e-9, start=200e-9):
+    """Clock and dout bits as ngspice would write them: code k appears `delay` after the k-th rising edge."""
+    time = np.arange(0, start + (len(codes) - 0.4) * period, step)
+    phase = np.mod(time - start, period)
+    clock = np.where((time >= start) & (phase < duty * period), vdd, 0.0)
+    index = np.floor((time - start - delay) / period).astype(int)
+    value = np.where(index >= 0, np.asarray(codes)[np.clip(index, 0, len(codes) - 1)], 0)
+    return time, clock, [vdd * ((value >> bit) & 1) for bit in (0, 1)]
+
+
+def test_weights_are_sinc2():
+    weights = sinc2_weights(64)
+    assert len(weights) == 127
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[63] == pytest.approx(64 / 4096)
+    assert weights[0] == pytest.approx(1 / 4096)
+
+
+@pytest.mark.parametrize("code, level", [(0, -1.0), (1, -1 / 3), (2, 1 / 3), (3, 1.0)])
+def test_constant_codes_give_their_level(code, level):
+    assert sinc2_mean([code] * 128) == pytest.approx(level)
+
+
+def test_only_the_last_codes_count():
+    assert sinc2_mean([0] * 64 + [3] * 128) == pytest.approx(1.0)
+    assert sinc2_mean([3] * 64 + [0] * 128) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("x", [-0.6, -0.25, 0.0, 0.25, 0.6])
+def test_modulator_mean_recovers_dc_input(x):
+    mean = sinc2_mean(second_order_codes(x)[-128:])
+    assert mean == pytest.approx(x, abs=2e-3)
+
+
+def test_error_is_in_percent_of_full_scale():
+    assert mean_error_pct(0.26, 0.25) == pytest.approx(1.0)
+    assert mean_error_pct(0.24, 0.25) == pytest.approx(1.0)
+
+
+def test_sampling_reads_each_cycle_once_and_in_order():
+    codes = [0, 1, 2, 3, 3, 1, 0, 2] * 4
+    time, clock, bits = waveform(codes)
+    assert list(sample_codes(time, clock, bits, 1.2)) == codes
+
+
+def test_sampling_keeps_bit_order():
+    time, clock, bits = waveform([1] * 8)
+    assert set(sample_codes(time, clock, bits, 1.2)) == {1}
+    assert set(sample_codes(time, clock, bits[::-1], 1.2)) == {2}
+
+
+def test_rising_edges_not_falling():
+    time, clock, _ = waveform([0] * 4, period=1e-6, duty=0.3, start=0.25e-6)
+    edges = rising_edges(time, clock, 0.6)
+    assert np.allclose(edges, [0.25e-6, 1.25e-6, 2.25e-6, 3.25e-6], atol=1.5e-9)
+
+
+def test_mid_rail_output_fails():
+    time, clock, bits = waveform([3] * 8)
+    bits[1] = bits[1] * 0.5
+    with pytest.raises(MeasureError, match="not a logic level"):
+        sample_codes(time, clock, bits, 1.2)
+
+
+def test_missing_clock_fails():
+    time, clock, bits = waveform([3] * 8)
+    with pytest.raises(MeasureError, match="rising edges"):
+        sample_codes(time, clock * 0, bits, 1.2)
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(MeasureError):
+        sinc2_mean([3] * 100)
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(MeasureError):
+        sinc2_mean([4] * 128)
+
+
+@pytest.mark.parametrize("name, words", [("dout_garbled.txt", "not 6 numbers"), ("dout_wrong_columns.txt", "not 6 numbers"),
+                                         ("dout_two_vectors.txt", "columns"), ("dout_empty.txt", "empty"),
+                                         ("no_such_file.txt", "cannot read")])
+def test_bad_files_fail(name, words):
+    with pytest.raises(MeasureError, match=words):
+        read_wrdata(CASES / name, 3)
+
+
+def write_run(folder, codes, vdd=1.2):
+    time, clock, bits = waveform(codes, vdd=vdd)
+    table = np.column_stack([time, clock, time, bits[0], time, bits[1]])
+    np.savetxt(folder / "dout.txt", table)
+
+
+def run_post(folder, xin, vdd="1.2"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, SIGNOFF_XIN_FS=str(xin))
+    return subprocess.run([sys.executable, "-m", "scileak.dcpost"], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_post_prints_error_of_a_run(tmp_path):
+    write_run(tmp_path, second_order_codes(0.25, 200))
+    done = run_post(tmp_path, 0.25)
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(values["mean_fs"]) == pytest.approx(0.25, abs=2e-3)
+    assert float(values["mean_error_pct"]) < 0.2
+
+
+def test_post_catches_a_wrong_input(tmp_path):
+    write_run(tmp_path, second_order_codes(-0.25, 200))
+    done = run_post(tmp_path, 0.25)
+    values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(values["mean_error_pct"]) == pytest.approx(50, abs=0.5)
+
+
+def test_post_fails_without_its_file(tmp_path):
+    assert run_post(tmp_path, 0.25).returncode != 0
+
+
+def test_post_fails_on_a_short_run(tmp_path):
+    write_run(tmp_path, second_order_codes(0.25, 100))
+    assert run_post(tmp_path, 0.25).returncode != 0
+
+
+def test_post_fails_without_its_settings(tmp_path):
+    write_run(tmp_path, second_order_codes(0.25, 200))
+    assert run_post(tmp_path, 0.25, vdd="").returncode != 0
