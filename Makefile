@@ -23,7 +23,7 @@ logic: build/loop_logic.spice
 
 # whole modulator at tt: sinc2 mean and supply current
 dc: setup logic
-	signoff sim signoff/scileak.toml dc --corner tt
+	signoff sim signoff/scileak.toml dc --corner tt --at xin_fs=0.25
 
 test: setup test-python test-rtl test-gates logic signoff
 

@@ -32,6 +32,9 @@ crs rst_n 0 1p
 * trim code 24 (011000), injection and dither off
 xdut vdd 0 refp refn inp inn clk rst_n 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 dout0 dout1 modulator
 
+* klu pivots better than the default sparse solver. With sparse, runs stopped at a p1 edge with
+* 'timestep too small' at random cycles.
+.option klu
 .tran 5n {tstart+cycles*tclk} 0 10n uic
 .meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
 .meas tran idd_ua param='-idd_avg*1e6'

@@ -13,6 +13,73 @@ Gate-drain overstress on a full-scale step
    VDD from gate to drain (1.315 V at tt, 1.21 V at ss_cold). The bottom-plate switch was made slow
    (0.15u/2u, about 30 ns), so the output keeps pace with the gate. Tracking is unaffected.
 
+Bias and OTAs
+-------------
+
+Mirror ratio twice the plan
+   A 0.5 um wide bias diode mirrored into a 3 um OTA device gave about 12 times the diode current
+   instead of 6, a narrow-width effect. The diode was widened to 1 um and the OTA NMOS devices
+   were sized from simulation (2.5 um in ota1, 1.3 um in ota2).
+
+Gain too high with both gates on the summing node
+   With the NMOS and the PMOS gate both coupled to the summing node, the inverter gain was 19 to
+   20 even at L = 0.13 um, above the window of 6 to 18. The common-mode gain through Ci also
+   matched the differential gain, so the output common mode converged by only 0.85 to 0.9 a cycle.
+   The PMOS gates now sense only the output common mode (20 fF to each output, with a
+   switched-capacitor refresh against vbp and the mean of refp and refn). The NMOS alone sets the
+   differential gain, about 10 at every corner.
+
+Second integrator's summing-node common mode
+   With its two bottom plates shorted in phase 2, Cs2 left the summing-node common mode almost
+   without a restoring path, and it crept by a factor of 0.93 a cycle. Cs2 is split in halves that
+   go to refp and refn in phase 2, which returns the common mode each cycle.
+
+Refresh against the mean of both summing nodes
+   A gate refresh referred to the mean of the two summing nodes carried differential charge from
+   one side to the other. That is positive feedback, and it latched integ2 from a split start. It
+   was dropped.
+
+Operating point of the stability testbench
+   With the phase-1 switches off, the floating nodes settled where gate and junction leakage put
+   them (61 uA in one OTA). The phase-1 switches are now biased just past their settled levels, and
+   bench sources hold the PMOS gates at the level the common-mode feedback gives, so the AC
+   analysis starts from the phase-2 state.
+
+   The stability testbench builds each integrator in its phase-2 state from the same devices as
+   integ1 and integ2 rather than instantiating them, and behavioural sources in the testbench
+   stand in for the switched-capacitor refresh levels. A change to either integrator must
+   therefore be copied into it by hand. An AC analysis of the cells themselves needs a way to set
+   the floating nodes from a transient, which ngspice does not offer.
+
+Start-up testbench too slow
+   The first version took 19 minutes a corner with a 1 ns step and ran its analysis twice. It
+   also split both integrators in one copy, so integ1's large output overdrove integ2. It now uses
+   a 5 ns step, 40 cycles and four copies (both low, both high, integ1 split, integ2 split).
+
+Railed common mode counted as settled
+   The start-up measure compared each state with its own final value, so an output common mode
+   that ran to a rail looked settled. A final common mode outside 0.3 to 0.8 V now counts as never
+   settled.
+
+Trim sweep of the first integrator
+   beta1 was measured from the decay of u1 with x held at +VR/3 and the DAC at +1/3, so that no
+   charge enters, in a scratch testbench of integ1 and integ2 with clock phases from bench sources
+   and 300 fF load capacitors in place of the adders. That testbench is not committed. The model
+   bench will extract beta1 at each corner from its own runs (``model`` in ``signoff/pending``).
+   One code moves beta1 by about 0.0016.
+
+   ========  =====================  =========================  ===========
+   corner    beta1 at 0, 32, 63     code for beta1 = 1         a1
+   ========  =====================  =========================  ===========
+   tt        0.960, 1.012, 1.060    24.4                       0.400
+   ss_cold   0.962, 1.014, 1.057    24.3                       0.404
+   ff_hot    0.960, 1.012, 1.060    24.8                       0.400
+   ========  =====================  =========================  ===========
+
+   Every transistor run holds code 24 (beta1 about 0.9994 at tt). beta2 is 0.935 and a2 0.600 at
+   tt. After a large step there is also a fast mode of about 0.2% of u1 that decays by half each
+   cycle, which comes from the gate refresh.
+
 Comparator
 ----------
 
