@@ -80,6 +80,13 @@ Trim sweep of the first integrator
    tt. After a large step there is also a fast mode of about 0.2% of u1 that decays by half each
    cycle, which comes from the gate refresh.
 
+Kick at the start of phase 2 (open)
+   In the settle run at tt, u1 jumps by about 0.35 V differential in the first 12 ns of phase 2,
+   before the DAC selection arrives, and then settles to its final value within 150 ns. In that
+   run the jump went against the step that followed, in both directions. Its cause has not been
+   found. The gate refresh capacitor and the trim array, which both return charge at the start of
+   phase 2, are the first suspects. The settling row includes the jump.
+
 Comparator
 ----------
 
@@ -155,9 +162,28 @@ Time step held at 1 ns
    With a print step of 1 ns ngspice also limits its largest step to 1 ns, which gave 1,300 time
    points a cycle. A print step of 5 ns and a largest step of 10 ns gave about 440.
 
-Time step too small at clock edges
-   Runs stopped at random clock edges (tt at cycle 67, ff_hot at cycle 3) with 'timestep too
-   small'. The clock reached the clock generator's input through 100 ohm alone, so each corner of
-   the source waveform was a sharp break at a node of a few femtofarads. A 1 pF pad capacitance on
-   clk (and on rst_n) rounds the edges, and the runs complete. A shunt of 1e12 ohm on every node
-   (``rshunt``) keeps the capacitor-only nodes from making the matrix singular.
+Time step too small at clock edges (open)
+   Whole-modulator runs stop with 'timestep too small' at a clock edge, at a cycle that depends on
+   the corner and the input. Three attempts are recorded, and none cured it.
+
+   ==============================================  =============================================
+   attempt                                         result
+   ==============================================  =============================================
+   1 pF pad capacitance on clk and rst_n, shunt    the failures at cycles 3 (ff_hot) and 2 (tt,
+   of 1e12 ohm on every node (``rshunt``)          0 FS) went away; later ones remained: ff_hot
+                                                   at cycle 50, tt at +0.6 FS at cycle 89, tt at
+                                                   0 FS at cycle 162 (sparse solver)
+   trapezoidal integration (ff_hot, 52 cycles)     stopped at cycle 29
+   KLU solver (``.option klu`` in the dc bench)    ff_hot passed 52 cycles in a scratch run, but
+                                                   in the signoff run tt stopped at cycle 38, tt
+                                                   at 0 FS at cycle 122 and tt at +0.6 FS at
+                                                   cycle 13
+   ==============================================  =============================================
+
+   Every stop falls about 10 ns after the rising clock edge, where p1e and p1 rise. The node that
+   ngspice names is refp, refn or inp. The tt run at +0.6 FS was repeated to its stop with every
+   node saved. The stop came while p1e was starting to rise and p1 was still low, so the
+   bootswitches and the flip-flops had not switched yet. Only the clock generator's internal
+   nodes and the adders' p1eb gates were moving. The cause has not been found, so the dc rows
+   stand in ``signoff/pending``. The next step is to drive the adders' input switches from a
+   buffered copy of p1e and repeat that run.

@@ -26,7 +26,42 @@ rotated by data-weighted averaging.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic simulation (the kit's wire-load estimates, no extracted
+layout), made by `signoff run signoff/scileak.toml`. The transistor rows were run on the whole
+circuit or the named block at each corner. The model rows wait for the real-number model and stand
+in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| dc_mean_error (% FS, 0.25 FS input) | at most 1 | stops at cycle 38 | running at the last check | stops at cycle 138 | dc, whole modulator |
+| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | stops at cycles 122 (0 FS) and 13 (+0.6 FS) | | | dc, whole modulator |
+| supply_current (uA) | at most 60 | about 26 (16-cycle runs during design); the 192-cycle run stops | | | dc, whole modulator |
+| integ1_settling (ns) | at most 400 | 149.8 | 210.5 | 119.0 | settle, integ1 with integ2, adders and comparators |
+| comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -11.6 to 11.2 | | | offset, comparator with its adder |
+| ota1_phase_margin (deg) | at least 60 | 103.9 | 89.6 | 106.4 | stability |
+| ota2_phase_margin (deg) | at least 60 | 104.1 | 110.3 | 105.9 | stability |
+| cmfb1_startup (cycles) | at most 32 | 20 | 28 | 20 | cm_startup |
+| cmfb2_startup (cycles) | at most 32 | 23 | 22 | 23 | cm_startup |
+| bias_startup (us) | at most 20 | 4.87 | 4.87 | 4.90 | bias_startup, 5 us supply ramp |
+| sndr, pole_error_from_0, pole_error_from_63, model_agreement | | not built | | | model (pending) |
+
+Other figures printed by the same runs:
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| OTA1 current (uA) | 5.2 | 3.7 | 7.6 | cm_startup |
+| OTA2 current (uA) | 2.3 | 2.3 | 3.0 | cm_startup |
+| bias current (uA) | 2.05 | 1.27 | 3.27 | bias_startup |
+| phase 2 width (ns) | 500.2 | 496.7 | 502.1 | settle, clk at 48% duty |
+| non-overlap (ns) | 7.5 to 7.6 | 10.9 to 11.2 | 5.7 | settle |
+| trim code for beta1 = 1 | 24.4 | 24.3 | 24.8 | scratch trim sweep (doc/design_notes.rst) |
+
+The whole-modulator run has 648 MOSFETs (290 of them in the loop logic) and about 220 MIM
+capacitors, and takes about 440 time points a cycle, against the plan's 500 devices and 300 time
+points. A 16-cycle run at tt took about 4 minutes of CPU. No 192-cycle run has completed yet. The
+ff_hot run of the last `signoff run` reached cycle 138 after about 46 minutes on a fully loaded
+8-core machine, so a whole run takes about an hour, four times the plan's 15 minutes.
+
 
 ## Tools
 
