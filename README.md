@@ -33,9 +33,9 @@ in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| dc_mean_error (% FS, 0.25 FS input) | at most 1 | stops at cycle 38 | running at the last check | stops at cycle 138 | dc, whole modulator |
-| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | stops at cycles 122 (0 FS) and 13 (+0.6 FS) | | | dc, whole modulator |
-| supply_current (uA) | at most 60 | about 26 (16-cycle runs during design); the 192-cycle run stops | | | dc, whole modulator |
+| dc_mean_error (% FS, 0.25 FS input) | at most 1 | stops at cycle 38 | 0.016 | stops at cycle 138 | dc, whole modulator |
+| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065 at -0.6 FS; stops at cycles 122 (0 FS) and 13 (+0.6 FS) | | | dc, whole modulator |
+| supply_current (uA) | at most 60 | the 0.25 FS run stops; 10.2 in the -0.6 FS run | 7.5 | | | | dc, whole modulator |
 | integ1_settling (ns) | at most 400 | 149.8 | 210.5 | 119.0 | settle, integ1 with integ2, adders and comparators |
 | comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -11.6 to 11.2 | | | offset, comparator with its adder |
 | ota1_phase_margin (deg) | at least 60 | 103.9 | 89.6 | 106.4 | stability |
@@ -58,9 +58,10 @@ Other figures printed by the same runs:
 
 The whole-modulator run has 648 MOSFETs (290 of them in the loop logic) and about 220 MIM
 capacitors, and takes about 440 time points a cycle, against the plan's 500 devices and 300 time
-points. A 16-cycle run at tt took about 4 minutes of CPU. No 192-cycle run has completed yet. The
-ff_hot run of the last `signoff run` reached cycle 138 after about 46 minutes on a fully loaded
-8-core machine, so a whole run takes about an hour, four times the plan's 15 minutes.
+points. A 16-cycle run at tt took about 4 minutes of CPU. In the last `signoff run` (8 cores, fully
+loaded) the two whole runs that completed took about 58 minutes each, four times the plan's 15
+minutes, and the spec check took 58 minutes in all. Four of the six runs stopped in ngspice with
+'timestep too small' as p1e rose (doc/design_notes.rst).
 
 
 ## Tools
