@@ -32,8 +32,8 @@ crs rst_n 0 1p
 * trim code 24 (011000), injection and dither off
 xdut vdd 0 refp refn inp inn clk rst_n 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 dout0 dout1 modulator
 
-* klu pivots better than the default sparse solver. With sparse, runs stopped at a p1 edge with
-* 'timestep too small' at random cycles.
+* the recorded runs use klu. Both klu and the default sparse solver stop some runs with
+* 'timestep too small' as p1e rises, at a cycle that depends on corner and input.
 .option klu
 .tran 5n {tstart+cycles*tclk} 0 10n uic
 .meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
