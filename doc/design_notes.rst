@@ -176,8 +176,8 @@ Time step too small at clock edges (open)
    trapezoidal integration (ff_hot, 52 cycles)     stopped at cycle 29
    KLU solver (``.option klu`` in the dc bench)    ff_hot passed 52 cycles in a scratch run, but
                                                    in the signoff run tt stopped at cycle 38, tt
-                                                   at 0 FS at cycle 122 and tt at +0.6 FS at
-                                                   cycle 13
+                                                   at 0 FS at cycle 122, tt at +0.6 FS at cycle
+                                                   13 and ff_hot at cycle 138
    ==============================================  =============================================
 
    Every stop falls about 10 ns after the rising clock edge, where p1e and p1 rise. The node that
@@ -185,5 +185,6 @@ Time step too small at clock edges (open)
    node saved. The stop came while p1e was starting to rise and p1 was still low, so the
    bootswitches and the flip-flops had not switched yet. Only the clock generator's internal
    nodes and the adders' p1eb gates were moving. The cause has not been found, so the dc rows
-   stand in ``signoff/pending``. The next step is to drive the adders' input switches from a
-   buffered copy of p1e and repeat that run.
+   stand in ``signoff/pending``. A scratch copy of that run with the adders' input switches
+   driven from a buffered copy of p1e (two inverters in the top netlist) passed cycle 13. It is
+   not yet known whether it completes 192 cycles, so the cells are unchanged.
