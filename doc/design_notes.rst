@@ -186,5 +186,7 @@ Time step too small at clock edges (open)
    bootswitches and the flip-flops had not switched yet. Only the clock generator's internal
    nodes and the adders' p1eb gates were moving. The cause has not been found, so the dc rows
    stand in ``signoff/pending``. A scratch copy of that run with the adders' input switches
-   driven from a buffered copy of p1e (two inverters in the top netlist) passed cycle 13. It is
-   not yet known whether it completes 192 cycles, so the cells are unchanged.
+   driven from a buffered copy of p1e (two inverters in the top netlist) ran its full 40 cycles
+   without a stop, and its codes averaged 0.604 over cycles 8 to 39 for the +0.6 FS input. One
+   run at one input proves little, so the cells are unchanged until whole 192-cycle runs at every
+   corner pass with the buffer.
