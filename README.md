@@ -35,7 +35,7 @@ in `signoff/pending`.
 |---|---|---|---|---|---|
 | dc_mean_error (% FS, 0.25 FS input) | at most 1 | stops at cycle 38 | 0.016 | stops at cycle 138 | dc, whole modulator |
 | dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065 at -0.6 FS; stops at cycles 122 (0 FS) and 13 (+0.6 FS) | | | dc, whole modulator |
-| supply_current (uA) | at most 60 | the 0.25 FS run stops; 10.2 in the -0.6 FS run | 7.5 | | | | dc, whole modulator |
+| supply_current (uA) | at most 60 | the 0.25 FS run stops; 10.2 in the -0.6 FS run | 7.5 (row is tt only) | | dc, whole modulator |
 | integ1_settling (ns) | at most 400 | 149.8 | 210.5 | 119.0 | settle, integ1 with integ2, adders and comparators |
 | comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -11.6 to 11.2 | | | offset, comparator with its adder |
 | ota1_phase_margin (deg) | at least 60 | 103.9 | 89.6 | 106.4 | stability |
