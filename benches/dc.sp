@@ -32,8 +32,16 @@ crs rst_n 0 1p
 * trim code 24 (011000), injection and dither off
 xdut vdd 0 refp refn inp inn clk rst_n 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 dout0 dout1 modulator
 
-* the recorded runs use klu. Both klu and the default sparse solver stop some runs with
-* 'timestep too small' as p1e rises, at a cycle that depends on corner and input.
+* step limiter, connected to nothing
+* its corners keep the steps short from 8.5 to 18.4 ns after each rising clk edge, while p1e and
+* p1 rise. A long step there makes newton diverge in the kit's mos model and stops the run with
+* 'timestep too small'. Move the window with any change to clkgen's delays.
+vstep stp 0 pwl(0 0 8.5n 0 8.8n 1 9.1n 0 9.4n 1 9.7n 0 10.0n 1 10.3n 0 10.6n 1 10.9n 0 11.2n 1
++ 11.5n 0 11.8n 1 12.1n 0 12.4n 1 12.7n 0 13.0n 1 13.3n 0 13.6n 1 13.9n 0 14.2n 1 14.5n 0 14.8n 1
++ 15.1n 0 15.4n 1 15.7n 0 16.0n 1 16.3n 0 16.6n 1 16.9n 0 17.2n 1 17.5n 0 17.8n 1 18.1n 0 18.4n 1
++ {tclk} 0) r=0 td={tstart}
+rstep stp 0 1meg
+
 .option klu
 .tran 5n {tstart+cycles*tclk} 0 10n uic
 .meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}

@@ -162,9 +162,17 @@ Time step held at 1 ns
    With a print step of 1 ns ngspice also limits its largest step to 1 ns, which gave 1,300 time
    points a cycle. A print step of 5 ns and a largest step of 10 ns gave about 440.
 
-Time step too small at clock edges (open)
-   Whole-modulator runs stop with 'timestep too small' at a clock edge, at a cycle that depends on
-   the corner and the input. Three attempts are recorded, and none cured it.
+Time step too small at clock edges
+   Whole-modulator runs stopped with 'timestep too small' about 10 ns after a rising clock edge,
+   at a cycle that depended on the corner and the input. The node that ngspice named (refp, refn
+   or inp) only comes first in its node order.
+
+   Cause (Tool notes, section Whole-modulator transients): while req1 ramps for about 12 ns
+   through the long series PMOS, the step grows to 0.4 to 1.3 ns, and one such step lands where
+   req1 snaps the minimum inverters and p1e and p1 rise and clock the flip-flops. Newton diverges
+   on that step. The kit's PSP model has no voltage limiting, and after a rejected step ngspice 45
+   restarts it from the diverged iterate, so every shorter retry fails too. Whether the step
+   diverges depends on the circuit's state, which is why the stop moved with corner and input.
 
    ==============================================  =============================================
    attempt                                         result
@@ -178,15 +186,17 @@ Time step too small at clock edges (open)
                                                    in the signoff run tt stopped at cycle 38, tt
                                                    at 0 FS at cycle 122, tt at +0.6 FS at cycle
                                                    13 and ff_hot at cycle 138
+   adders' p1e switches from a buffered copy of    tt at +0.6 FS ran 40 cycles, but the same
+   p1e (two inverters in the top netlist)          change stopped at cycle 6 in another run
+   step limiter in the bench (below)               all six whole runs of the rows completed
    ==============================================  =============================================
 
-   Every stop falls about 10 ns after the rising clock edge, where p1e and p1 rise. The node that
-   ngspice names is refp, refn or inp. The tt run at +0.6 FS was repeated to its stop with every
-   node saved. The stop came while p1e was starting to rise and p1 was still low, so the
-   bootswitches and the flip-flops had not switched yet. Only the clock generator's internal
-   nodes and the adders' p1eb gates were moving. The cause has not been found, so the dc rows
-   stand in ``signoff/pending``. A scratch copy of that run with the adders' input switches
-   driven from a buffered copy of p1e (two inverters in the top netlist) ran its full 40 cycles
-   without a stop, and its codes averaged 0.604 over cycles 8 to 39 for the +0.6 FS input. One
-   run at one input proves little, so the cells are unchanged until whole 192-cycle runs at every
-   corner pass with the buffer.
+   Fix: the dc bench carries an independent source connected to nothing but a 1 MOhm load. Its
+   PWL has a corner every 0.3 ns from 8.5 to 18.4 ns after each rising clock edge, repeated each
+   cycle. ngspice keeps the step after a breakpoint at a tenth of the gap to the next, so the
+   longest step in that window falls from 1.3 ns to about 0.16 ns. The window covers the rise of
+   p1e and p1 at every corner (10.3 to 11.8 ns at ff_hot, 12.1 to 12.7 ns at tt and 15.9 to
+   17.3 ns at ss_cold) and must follow any change to clkgen's delays. It costs about 200 time
+   points a cycle. Looser tolerances made the stops worse (reltol 1e-3 stopped at cycle 10, at
+   the falling edge). The cure is in the bench, not the circuit. A sharper edge in clkgen would
+   remove the slow ramp where the trap starts, and is the repair to make in clkgen itself.

@@ -3,6 +3,7 @@ import sys
 
 from .measure import MeasureError, read_wrdata, sample_codes, sinc2_mean, mean_error_pct
 
+CYCLES = 192
 WINDOW = 128
 
 
@@ -17,13 +18,15 @@ def main():
     try:
         time, (clock, bit0, bit1) = read_wrdata(os.path.join(folder, "dout.txt"), 3)
         codes = sample_codes(time, clock, (bit0, bit1), vdd)
-        if len(codes) < WINDOW:
-            raise MeasureError(f"{len(codes)} codes, the last {WINDOW} are needed")
+        # a run that stopped early would be scored on the wrong cycles
+        if len(codes) != CYCLES:
+            raise MeasureError(f"{len(codes)} codes, the run has {CYCLES} cycles")
         mean = sinc2_mean(codes[-WINDOW:])
     except MeasureError as error:
         print(f"dcpost: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "codes.txt"), "w") as out:
+        out.write(f"# xin_fs = {expected}\n")
         out.write(" ".join(map(str, codes)) + "\n")
     print(f"mean_fs = {mean:.6f}")
     print(f"mean_error_pct = {mean_error_pct(mean, expected):.4f}")

@@ -8,6 +8,7 @@ import pytest
 
 from scileak.measure import (LEVELS, MeasureError, mean_error_pct, read_wrdata, rising_edges, sample_codes,
                              sinc2_mean, sinc2_weights)
+from scileak.plots import read_codes
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -126,16 +127,18 @@ def run_post(folder, xin, vdd="1.2"):
 
 
 def test_post_prints_error_of_a_run(tmp_path):
-    write_run(tmp_path, second_order_codes(0.25, 200))
+    write_run(tmp_path, second_order_codes(0.25))
     done = run_post(tmp_path, 0.25)
     assert done.returncode == 0, done.stderr
     values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     assert float(values["mean_fs"]) == pytest.approx(0.25, abs=2e-3)
     assert float(values["mean_error_pct"]) < 0.2
+    expected, codes = read_codes(tmp_path / "codes.txt")
+    assert expected == 0.25 and list(codes) == second_order_codes(0.25)
 
 
 def test_post_catches_a_wrong_input(tmp_path):
-    write_run(tmp_path, second_order_codes(-0.25, 200))
+    write_run(tmp_path, second_order_codes(-0.25))
     done = run_post(tmp_path, 0.25)
     values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     assert float(values["mean_error_pct"]) == pytest.approx(50, abs=0.5)
@@ -145,11 +148,14 @@ def test_post_fails_without_its_file(tmp_path):
     assert run_post(tmp_path, 0.25).returncode != 0
 
 
-def test_post_fails_on_a_short_run(tmp_path):
-    write_run(tmp_path, second_order_codes(0.25, 100))
-    assert run_post(tmp_path, 0.25).returncode != 0
+@pytest.mark.parametrize("cycles", [100, 150, 191, 193])
+def test_post_fails_on_a_run_of_the_wrong_length(tmp_path, cycles):
+    write_run(tmp_path, second_order_codes(0.25, cycles))
+    done = run_post(tmp_path, 0.25)
+    assert done.returncode != 0
+    assert "192" in done.stderr
 
 
 def test_post_fails_without_its_settings(tmp_path):
-    write_run(tmp_path, second_order_codes(0.25, 200))
+    write_run(tmp_path, second_order_codes(0.25))
     assert run_post(tmp_path, 0.25, vdd="").returncode != 0

@@ -27,15 +27,16 @@ rotated by data-weighted averaging.
 ## Results
 
 Every figure below comes from schematic simulation (the kit's wire-load estimates, no extracted
-layout), made by `signoff run signoff/scileak.toml`. The transistor rows were run on the whole
-circuit or the named block at each corner. The model rows wait for the real-number model and stand
-in `signoff/pending`.
+layout). The dc rows were made by `signoff sim signoff/scileak.toml dc` at each corner and input,
+and the other transistor rows by `signoff run signoff/scileak.toml` on the same circuit. The
+transistor rows were run on the whole circuit or the named block at each corner. The model rows wait for the real-number model
+and stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| dc_mean_error (% FS, 0.25 FS input) | at most 1 | stops at cycle 38 | 0.016 | stops at cycle 138 | dc, whole modulator |
-| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065 at -0.6 FS; stops at cycles 122 (0 FS) and 13 (+0.6 FS) | | | dc, whole modulator |
-| supply_current (uA) | at most 60 | the 0.25 FS run stops; 10.2 in the -0.6 FS run | 7.5 (row is tt only) | | dc, whole modulator |
+| dc_mean_error (% FS, 0.25 FS input) | at most 1 | 0.0000 | 0.0163 | 0.0326 | dc, whole modulator |
+| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065, 0.0000, 0.0065 | | | dc, whole modulator |
+| supply_current (uA) | at most 60 | 10.27 | 7.53 (row is tt only) | 15.29 (row is tt only) | dc, whole modulator, 0.25 FS |
 | integ1_settling (ns) | at most 400 | 149.8 | 210.5 | 119.0 | settle, integ1 with integ2, adders and comparators |
 | comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -11.6 to 11.2 | | | offset, comparator with its adder |
 | ota1_phase_margin (deg) | at least 60 | 103.9 | 89.6 | 106.4 | stability |
@@ -43,6 +44,7 @@ in `signoff/pending`.
 | cmfb1_startup (cycles) | at most 32 | 20 | 28 | 20 | cm_startup |
 | cmfb2_startup (cycles) | at most 32 | 23 | 22 | 23 | cm_startup |
 | bias_startup (us) | at most 20 | 4.87 | 4.87 | 4.90 | bias_startup, 5 us supply ramp |
+| trim_step | at most 0.004 | not built | | | trim (pending) |
 | sndr, pole_error_from_0, pole_error_from_63, model_agreement | | not built | | | model (pending) |
 
 Other figures printed by the same runs:
@@ -57,12 +59,18 @@ Other figures printed by the same runs:
 | trim code for beta1 = 1 | 24.4 | 24.3 | 24.8 | scratch trim sweep (doc/design_notes.rst) |
 
 The whole-modulator run has 648 MOSFETs (290 of them in the loop logic) and about 220 MIM
-capacitors, and takes about 440 time points a cycle, against the plan's 500 devices and 300 time
-points. A 16-cycle run at tt took about 4 minutes of CPU. In the last `signoff run` (8 cores, fully
-loaded) the two whole runs that completed took about 58 minutes each, four times the plan's 15
-minutes, and the spec check took 58 minutes in all. Four of the six runs stopped in ngspice with
-'timestep too small' as p1e rose (doc/design_notes.rst).
+capacitors. The dc bench forces short time steps while p1e and p1 rise, because without them
+ngspice stopped most whole runs with 'timestep too small' (doc/design_notes.rst). Its CPU time is
+recorded below as a benchmark, not a test (time points counted over the run's 193 clock
+periods, supply ramp included). The plan allows about 500 devices, 300 time points a
+cycle and 15 CPU minutes a run, so the run is about three times over its budget.
 
+| run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | time points a cycle |
+|---|---|---|
+| tt, 0.25 FS | 40.8 | 600 |
+| tt, -0.6, 0 and +0.6 FS | 39.5 to 40.6 | 588 to 596 |
+| ss_cold, 0.25 FS | 43.5 | 626 |
+| ff_hot, 0.25 FS | 44.8 | 639 |
 
 ## Tools
 
