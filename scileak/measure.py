@@ -13,16 +13,20 @@ def sinc2_weights(decimation=64):
     return weights / weights.sum()
 
 
-def sinc2_mean(codes, decimation=64):
-    """Output of a sinc2 decimator at the last code, in units of full scale."""
+def sinc2_outputs(codes, decimation=64):
+    """Output of a sinc2 decimator at every code from the first full window on, in units of full scale."""
     codes = np.asarray(codes)
     if codes.ndim != 1 or not np.all(np.isin(codes, (0, 1, 2, 3))):
         raise MeasureError("codes must be a list of integers 0 to 3")
     weights = sinc2_weights(decimation)
     if len(codes) < len(weights):
         raise MeasureError(f"{len(codes)} codes, the sinc2 window needs {len(weights)}")
-    recent = LEVELS[codes[-len(weights):]]
-    return float(np.dot(weights[::-1], recent))
+    return np.convolve(LEVELS[codes], weights, mode="valid")
+
+
+def sinc2_mean(codes, decimation=64):
+    """Output of a sinc2 decimator at the last code, in units of full scale."""
+    return float(sinc2_outputs(codes, decimation)[-1])
 
 
 def read_wrdata(path, columns):
