@@ -39,8 +39,11 @@ build/loop_logic.json build/loop_logic_gates.v: rtl/loop_logic.sv rtl/synth.tcl
 	LIBERTY=$(LIBERTY) RTL=rtl/loop_logic.sv JSON=build/loop_logic.json GATES=build/loop_logic_gates.v \
 		yosys -q -l build/loop_logic_synth.log -c rtl/synth.tcl
 
+# order of the loop_logic instance in cells/modulator.spice
+LOGIC_PORTS := clk rst_n p2 t0 t1 t2 sa0 sa1 sa2 sb0 sb1 sb2 dout0 dout1
+
 build/loop_logic.spice: build/loop_logic.json rtl/write_spice.py
-	$(PYTHON) rtl/write_spice.py build/loop_logic.json $(STDCELL_SPICE) $@
+	$(PYTHON) rtl/write_spice.py --ports "$(LOGIC_PORTS)" build/loop_logic.json $(STDCELL_SPICE) $@
 
 test-rtl:
 	mkdir -p build
@@ -50,7 +53,7 @@ test-rtl:
 
 # the same testbench on the synthesised netlist, with the kit's cell models
 test-gates: build/loop_logic_gates.v
-	iverilog -g2012 -o build/loop_logic_gates_tb.vvp $(STDCELL_VERILOG) build/loop_logic_gates.v tests/loop_logic_tb.sv
+	iverilog -g2012 -DGATES -o build/loop_logic_gates_tb.vvp $(STDCELL_VERILOG) build/loop_logic_gates.v tests/loop_logic_tb.sv
 	vvp -n build/loop_logic_gates_tb.vvp | tee build/loop_logic_gates_tb.log
 	grep -q ' 0 failed$$' build/loop_logic_gates_tb.log
 

@@ -59,9 +59,19 @@ xsplit2 vdd vdda1 vdda2 refp refn inp inn clk t1p t1n s2p s2n frontend
 .ic v(h1p)={vdd} v(h1n)={vdd} v(h2p)={vdd} v(h2n)={vdd}
 .ic v(s1p)={vdd} v(s1n)=0 v(s2p)={vdd} v(s2n)=0
 
+* floating gates and refresh nodes from the rails too
+.ic v(xlow.xi1.xota.gnp)=0 v(xlow.xi1.xota.gnn)=0 v(xlow.xi1.xota.gpp)=0 v(xlow.xi1.xota.gpn)=0
+.ic v(xlow.xi1.xota.hp)=0 v(xlow.xi1.xota.hn)=0 v(xlow.xi1.xota.kp)=0 v(xlow.xi1.xota.kn)=0
+.ic v(xlow.xi2.xota.gnp)=0 v(xlow.xi2.xota.gnn)=0 v(xlow.xi2.xota.gpp)=0 v(xlow.xi2.xota.gpn)=0
+.ic v(xlow.xi2.xota.hp)=0 v(xlow.xi2.xota.hn)=0 v(xlow.xi2.xota.kp)=0 v(xlow.xi2.xota.kn)=0
+.ic v(xhigh.xi1.xota.gnp)={vdd} v(xhigh.xi1.xota.gnn)={vdd} v(xhigh.xi1.xota.gpp)={vdd} v(xhigh.xi1.xota.gpn)={vdd}
+.ic v(xhigh.xi1.xota.hp)={vdd} v(xhigh.xi1.xota.hn)={vdd} v(xhigh.xi1.xota.kp)={vdd} v(xhigh.xi1.xota.kn)={vdd}
+.ic v(xhigh.xi2.xota.gnp)={vdd} v(xhigh.xi2.xota.gnn)={vdd} v(xhigh.xi2.xota.gpp)={vdd} v(xhigh.xi2.xota.gpn)={vdd}
+.ic v(xhigh.xi2.xota.hp)={vdd} v(xhigh.xi2.xota.hn)={vdd} v(xhigh.xi2.xota.kp)={vdd} v(xhigh.xi2.xota.kn)={vdd}
+
 .tran 5n {40*period} uic
 .control
-save l1p l1n l2p l2n h1p h1n h2p h2n s1p s1n s2p s2n t1p t1n t2p t2n vsa1#branch vsa2#branch
+save l1p l1n l2p l2n h1p h1n h2p h2n s1p s1n s2p s2n t1p t1n t2p t2n refp refn vsa1#branch vsa2#branch
 run
 linearize
 let period = 976.5625e-9
@@ -69,8 +79,11 @@ let ncyc = 40
 
 * output common mode sampled late in phase 1, when it is passed on
 let step = 5e-9
+let intended = (refp[length(refp) - 1] + refn[length(refn) - 1]) / 2
 let worst1 = 0
 let worst2 = 0
+let offset1 = 0
+let offset2 = 0
 foreach state l h s
   let cm1 = ({$state}1p + {$state}1n) / 2
   let cm2 = ({$state}2p + {$state}2n) / 2
@@ -89,12 +102,18 @@ foreach state l h s
     end
     let k = k + 1
   end
-  * a common mode that ends outside 0.3 to 0.8 V never settled, so it counts as the whole run
-  if final1 < 0.3 | final1 > 0.8
+  * a common mode that ends more than 30 mV from its level never settled, so it counts as the whole run
+  if abs(final1 - intended) > 0.03
     let last1 = ncyc + 1
   end
-  if final2 < 0.3 | final2 > 0.8
+  if abs(final2 - intended) > 0.03
     let last2 = ncyc + 1
+  end
+  if abs(final1 - intended) > offset1
+    let offset1 = abs(final1 - intended)
+  end
+  if abs(final2 - intended) > offset2
+    let offset2 = abs(final2 - intended)
   end
   echo {$state}: $&last1 $&last2 final $&final1 $&final2
   if last1 > worst1
@@ -110,8 +129,12 @@ meas tran iota1 avg vsa1#branch from={36*period} to={40*period}
 meas tran iota2 avg vsa2#branch from={36*period} to={40*period}
 let ota1 = -iota1 / 4 * 1e6
 let ota2 = -iota2 / 4 * 1e6
+let offset1 = offset1 * 1e3
+let offset2 = offset2 * 1e3
 echo cycles1 = $&worst1
 echo cycles2 = $&worst2
+echo cm1_offset_mv = $&offset1
+echo cm2_offset_mv = $&offset2
 echo ota1_ua = $&ota1
 echo ota2_ua = $&ota2
 quit

@@ -46,6 +46,10 @@ rstep stp 0 1meg
 .tran 5n {tstart+cycles*tclk} 0 10n uic
 .meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
 .meas tran idd_ua param='-idd_avg*1e6'
+.meas tran irefp_avg avg i(vrp) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
+.meas tran irefp_ua param='-irefp_avg*1e6'
+.meas tran irefn_avg avg i(vrn) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
+.meas tran irefn_ua param='-irefn_avg*1e6'
 
 .control
 save v(clk) v(dout0) v(dout1) i(vdd)

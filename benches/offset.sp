@@ -1,29 +1,25 @@
 comparator offset with its adder as load
+.include ../cells/clkgen.spice
 .include ../cells/adder.spice
 .include ../cells/comparator.spice
 
-.param period=976.5625n vcmx={(vrefp+vrefn)/2} vcmu=0.55
+.param period=976.5625n tstart=20n vcmx={(vrefp+vrefn)/2} vcmu=0.55
+.param xtest=0 prior=0.3 tswitch={tstart+0.75*period} tstop={tstart+1.6*period}
 
 vsup vdd 0 {vdd}
 vrp refp 0 {vrefp}
 vrn refn 0 {vrefn}
 
-* phases, starting in the reset phase
-vp2 p2s 0 pulse({vdd} 0 470n 0.5n 0.5n 506n {period})
-vp2b p2bs 0 pulse(0 {vdd} 470n 0.5n 0.5n 506n {period})
-vp1e p1es 0 pulse(0 {vdd} 480n 0.5n 0.5n 474n {period})
-vp1eb p1ebs 0 pulse({vdd} 0 480n 0.5n 0.5n 474n {period})
-vck cks 0 pulse({vdd} 0 480n 0.5n 0.5n 474.5n {period})
-rp2 p2s p2 500
-rp2b p2bs p2b 500
-rp1e p1es p1e 500
-rp1eb p1ebs p1eb 500
-rck cks clk 500
+* clock at 48% duty into the clock generator, phase 2 first
+vck ckb 0 pulse(0 {vdd} {tstart} 2n 2n {0.48*period-2n} {period})
+rck ckb clk 100
+cck clk 0 1p
+xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
 
-* input and integrator outputs
+* a prior decision of the sign of prior, then the test input, switched in the reset phase
 vcx cx 0 {vcmx}
-vdxp xps cx 0
-vdxn xns cx 0
+vdxp xps cx pwl(0 {prior/2} {tswitch} {prior/2} {tswitch+1n} {xtest/2})
+vdxn xns cx pwl(0 {-prior/2} {tswitch} {-prior/2} {tswitch+1n} {-xtest/2})
 rxp xps xp 1k
 rxn xns xn 1k
 vcu cu 0 {vcmu}
@@ -33,44 +29,58 @@ ru2p cu u2p 1k
 ru2n cu u2n 1k
 
 xadd vdd 0 refp refn p1e p1eb p2 p2b xp xn u1p u1n u2p u2n refn refn 0 0 0 0 0 0 inp inn adder
-xcmp vdd 0 inp inn clk outp outn comparator
+xcmp vdd 0 inp inn cmpclk outp outn comparator
 xlp outp 0 cparasitic c=3f
 xln outn 0 cparasitic c=3f
 
-* The x input is bisected over 0.6 V either way, one fresh run per step. The offset is then
-* read at the comparator inputs just before the decision, so it is in mV at the comparator.
+* The x input is bisected over 0.2 V either way, one fresh run per step, once after a high and
+* once after a low prior decision. The offset is read at the comparator inputs just before the
+* second decision, so it is in mV at the comparator; their difference is the hysteresis.
 .control
-save v(inp) v(inn) v(outp) v(vdd)
-let low = -0.6
-let high = 0.6
-let step = 0
-while step < 13
-  let middle = (low + high)/2
-  let half = middle/2
-  let halfneg = -middle/2
-  alter vdxp dc = $&half
-  alter vdxn dc = $&halfneg
-  tran 2n 1.06u
-  meas tran decision find v(outp) at=1.05u
-  meas tran supply find v(vdd) at=1.05u
-  if decision > supply/2
-    let high = middle
-  else
-    let low = middle
+save v(inp) v(inn) v(outp) v(vdd) v(cmpclk)
+let trips = vector(2)
+let priors = vector(2)
+let priors[0] = 0.3
+let priors[1] = -0.3
+let side = 0
+while side < 2
+  let value = priors[side]
+  alterparam prior = $&value
+  let low = -0.2
+  let high = 0.2
+  let step = 0
+  while step < 11
+    let middle = (low + high)/2
+    alterparam xtest = $&middle
+    reset
+    tran 5n 1.55u
+    meas tran supply find v(vdd) at=50n
+    let level = supply/2
+    meas tran tdecide when v(cmpclk)=$&level rise=2
+    let tread = tdecide + 50n
+    meas tran decision find v(outp) at=$&tread
+    if decision > supply/2
+      let high = middle
+    else
+      let low = middle
+    end
+    if step < 10
+      destroy all
+    end
+    let step = step + 1
   end
+  let tbefore = tdecide - 1n
+  meas tran inpos find v(inp) at=$&tbefore
+  meas tran inneg find v(inn) at=$&tbefore
+  let trips[side] = 1000*(inpos - inneg)
   destroy all
-  let step = step + 1
+  let side = side + 1
 end
 
-let middle = (low + high)/2
-let half = middle/2
-let halfneg = -middle/2
-alter vdxp dc = $&half
-alter vdxn dc = $&halfneg
-tran 2n 1.06u
-meas tran inpos find v(inp) at=954n
-meas tran inneg find v(inn) at=954n
-let offset = 1000*(inpos - inneg)
+let offset = (trips[0] + trips[1])/2
+let hysteresis = trips[0] - trips[1]
 echo offset_mv = $&offset
+echo hysteresis_mv = $&hysteresis
+quit
 .endc
 .end

@@ -5,7 +5,7 @@ Xms in gate out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * boot capacitor
 Xcb top bottom cap_cmim w=8u l=8u  ; ten times gate node
-Xmbg bottom clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; fast precharge
+Xmbg bottom clkb vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; slow, so the gate falls with the bottom
 
 * the bottom plate follows in slowly so that out keeps up and the gate-drain voltage stays below vdd during a full-scale step
 Xmbi in gate bottom vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; tau near 30 ns

@@ -21,10 +21,10 @@ module loop_logic (
     assign q[0] = t[0] ^ t[1] ^ t[2];
     assign q[1] = (t[0] & t[1]) | (t[1] & t[2]) | (t[0] & t[2]);
 
-    // pointer 3 never occurs, so each unit is decoded from one bit
+    // one-hot pointer decode, with the unused state 3 read as 1
     assign at_pointer[0] = ~(pointer[0] | pointer[1]);
     assign at_pointer[1] = pointer[0];
-    assign at_pointer[2] = pointer[1];
+    assign at_pointer[2] = pointer[1] & ~pointer[0];
 
     // q units from the pointer: one unit for q = 1, all but the one before it for q = 2
     for (genvar i = 0; i < 3; i++) begin : unit

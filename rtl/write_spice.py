@@ -33,7 +33,7 @@ def node_names(module):
     return names
 
 
-def write(netlist, library, top, output):
+def write(netlist, library, top, output, expected=None):
     module = netlist["modules"][top]
     pins = cell_pins(library)
     names = node_names(module)
@@ -41,6 +41,8 @@ def write(netlist, library, top, output):
     ports = []
     for name, port in module["ports"].items():
         ports += [names[bit] for bit in port["bits"]]
+    if expected is not None and ports != expected:
+        sys.exit(f"port order {' '.join(ports)} differs from the instance's {' '.join(expected)}")
 
     lines = [f".subckt {top} vdd vss {' '.join(ports)}"]
     for index, (instance, cell) in enumerate(sorted(module["cells"].items()), start=1):
@@ -68,10 +70,12 @@ def main():
     parser.add_argument("library")
     parser.add_argument("output")
     parser.add_argument("--top", default="loop_logic")
+    parser.add_argument("--ports", help="port order that the instantiating netlist expects")
     arguments = parser.parse_args()
     with open(arguments.netlist) as handle:
         netlist = json.load(handle)
-    write(netlist, arguments.library, arguments.top, arguments.output)
+    expected = arguments.ports.split() if arguments.ports else None
+    write(netlist, arguments.library, arguments.top, arguments.output, expected)
 
 
 if __name__ == "__main__":

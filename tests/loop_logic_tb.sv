@@ -111,6 +111,33 @@ module loop_logic_tb;
         for (int n = 0; n < 20; n++)
             cycle(3'($urandom_range(0, 7)));
 
+`ifndef GATES
+        // the unused pointer state selects as pointer 1 and leaves legally
+        for (int value = 0; value < 8; value++) begin
+            clk = 1'b1;
+            #1;
+            model_dout = count(t);
+            force dut.pointer = 2'd3;
+            #1;
+            release dut.pointer;
+            model_pointer = 1;
+            #469;
+            t = 3'(value);
+            #9;
+            check_outputs();
+            clk = 1'b0;
+            #8;
+            p2 = 1'b1;
+            #30;
+            check_outputs();
+            #430;
+            check_outputs();
+            p2 = 1'b0;
+            #8;
+            cycle(3'b001);
+        end
+`endif
+
         for (int pointer = 0; pointer < 3; pointer++)
             for (int value = 0; value < 8; value++)
                 check($sformatf("coverage pointer %0d t %0d", pointer, value), seen[pointer][value]);

@@ -1,0 +1,2 @@
+.subckt inv_cell Y A VDD VSS
+.ends
