@@ -6,9 +6,9 @@ LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.li
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 
-.PHONY: all setup logic dc test test-python test-rtl test-gates signoff clean
+.PHONY: all setup logic dc test test-python test-rtl test-gates signoff crossings clean
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 all: dc
 
@@ -56,6 +56,15 @@ test-gates: build/loop_logic_gates.v
 	iverilog -g2012 -DGATES -o build/loop_logic_gates_tb.vvp $(STDCELL_VERILOG) build/loop_logic_gates.v tests/loop_logic_tb.sv
 	vvp -n build/loop_logic_gates_tb.vvp | tee build/loop_logic_gates_tb.log
 	grep -q ' 0 failed$$' build/loop_logic_gates_tb.log
+
+# each block's shortest bench at the corner crossings, one ngspice a core, not in ci
+CROSSING_BENCHES := bias_startup settle stability cm_startup offset boot trim
+CROSSING_CORNERS := ff_hot_lowv,ss_hot_highv,sf,fs,ss_cold_bcs,ff_hot_wcs
+
+crossings: setup logic
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		-j $$(nproc) --out build/crossings; \
+	$(PYTHON) -m scileak.crossings build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

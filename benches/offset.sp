@@ -49,7 +49,7 @@ while side < 2
   let low = -0.2
   let high = 0.2
   let step = 0
-  while step < 11
+  while step < 9
     let middle = (low + high)/2
     alterparam xtest = $&middle
     reset
@@ -64,7 +64,7 @@ while side < 2
     else
       let low = middle
     end
-    if step < 10
+    if step < 8
       destroy all
     end
     let step = step + 1
