@@ -55,6 +55,7 @@ rstep stp 0 1meg
 save v(clk) v(dout0) v(dout1) i(vdd)
 run
 wrdata dout.txt v(clk) v(dout0) v(dout1)
+rusage all
 quit
 .endc
 .end
