@@ -33,7 +33,8 @@ XMrtn btn p2 refn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * top-plate reset
 XMrop outp p2 refn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small charge injection
 XMron outn p2 refn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrd ditp p2 ditn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shorts the dither nodes
+XMrdp ditp p2 refn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches xmrop
+XMrdn ditn p2 refn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * weighted capacitors
 XCxp outp bxp cap_cmim w=3.6u l=3.6u $ 20 fF, x unit
@@ -47,7 +48,9 @@ XCtn outn btn cap_cmim w=2.93u l=2.93u
 
 * dither through a series divider
 * The dither bits must be low during p2. A bit raised during phase 1 moves the output by
-* its weight, which scales with vdd because the bits swing rail to rail.
+* its weight, which scales with vdd because the bits swing rail to rail. The middle nodes are
+* reset to refn with the output in p2, so every divider capacitor starts each cycle with the same
+* charge and an idle divider loads the output as a fixed capacitor.
 XCcp outp ditp cap_cmim w=1.685u l=1.685u $ sets dither lsb
 XCcn outn ditn cap_cmim w=1.685u l=1.685u
 XCd0p ditp dp0 cap_cmim w=1.14u l=1.14u $ minimum cmim

@@ -2,10 +2,15 @@
 
 * sample u1 on split bottom plates, then take the halves to refp and refn
 * the split makes Cs2 return the summing-node common mode to refn each cycle.
-XMs1 bpa p1 u1p vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long for low vt at 0.6 V
+* u1 swings across 0.5 to 0.7 V, where a lone nmos cuts off at ss_cold, so each is a long transmission gate
+XMs1 bpa p1 u1p vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; below 30 kohm at ss_cold
+XMs1p bpa p1b u1p vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2 bpb p1 u1p vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2p bpb p1b u1p vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3 bna p1 u1n vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3p bna p1b u1n vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs4 bnb p1 u1n vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs4p bnb p1b u1n vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5 bpa p2b refp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 100 fF in a few ns
 XMs6 bpb p2 refn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs7 bna p2b refp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
