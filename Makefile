@@ -6,7 +6,7 @@ LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.li
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 
-.PHONY: all setup logic dc test test-python test-rtl test-gates signoff clean
+.PHONY: all setup logic dc test test-python test-rtl test-gates signoff trim-mismatch clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -24,6 +24,11 @@ logic: build/loop_logic.spice
 # whole modulator at tt: sinc2 mean and supply current
 dc: setup logic
 	signoff sim signoff/scileak.toml dc --corner tt --at xin_fs=0.25
+
+# trim bench over 20 mismatch seeds at tt, about 3 CPU hours, outside the test target
+trim-mismatch: setup
+	signoff sim signoff/scileak.toml trim --corner tt --samples 20 --out build/signoff/trim_mismatch
+	$(PYTHON) -m scileak.trimspread build/signoff/trim_mismatch/spec/trim 20
 
 test: setup test-python test-rtl test-gates logic signoff
 

@@ -1,0 +1,209 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from scileak import trim, trimspread
+from scileak.measure import MeasureError, read_wrdata
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TIMING = trim.Timing(pattern={}, p1e_fall=489.7e-9, p2_fall=24.5e-9, p2_rise=504.1e-9, p1_rise=35.4e-9, p1_fall=493.3e-9)
+
+
+def run_model(plan, beta_of_code, a1=0.4, offset=2e-4, sample_error=1e-4):
+    """Waves that an ideal integrator with the given pole would give, sampled where analyse reads them."""
+    cycles = len(plan.codes)
+    origins = 100e-9 + trim.PERIOD * np.arange(cycles)
+    level, times, values = 0.0, [], []
+    for cycle in range(cycles):
+        following = beta_of_code(plan.codes[cycle]) * level + a1 * plan.drives[cycle] + offset
+        origin = origins[cycle]
+        times += [origin + TIMING.p1_rise, origin + TIMING.p1_fall, origin + TIMING.p2_rise + 50e-9,
+                  origin + trim.PERIOD + TIMING.p2_fall]
+        values += [level, level, following, following]
+        level = following
+    time, u1 = np.array(times), np.array(values)
+    plate = u1 * (1 - sample_error)
+    waves = np.array([u1 / 2, -u1 / 2, plate / 2, -plate / 2, plate / 2, -plate / 2])
+    return origins, time, waves
+
+
+def linear(start, step):
+    return lambda code: start + step * code
+
+
+def test_fit_recovers_a_known_pole_on_either_side_of_one():
+    for beta in (0.9613, 1.0587):
+        previous = np.array([0.24, 0.24 * beta + 1e-3, -0.24, -0.24 * beta + 1e-3])
+        following = beta * previous + 1e-3
+        fitted, offset = trim.fit_pole(previous, following)
+        assert fitted == pytest.approx(beta, abs=1e-12)
+        assert offset == pytest.approx(1e-3, abs=1e-12)
+
+
+def test_fit_needs_two_levels_and_three_cycles():
+    with pytest.raises(MeasureError):
+        trim.fit_pole([0.24, 0.24], [0.24, 0.24])
+    with pytest.raises(MeasureError):
+        trim.fit_pole([0.24, 0.24, 0.241], [0.24, 0.241, 0.242])
+    with pytest.raises(MeasureError):
+        trim.fit_pole([0.24, -0.24, 0.24], [0.24, -0.24])
+
+
+def test_gain_recovers_a1():
+    previous = np.array([-0.24, 0.0, 0.24])
+    drives = np.array([0.6, 0.6, -1.2])
+    following = 0.98 * previous + 0.37 * drives - 5e-4
+    assert trim.fit_gain(previous, following, drives, [0.98] * 3, [-5e-4] * 3) == pytest.approx(0.37, abs=1e-12)
+    with pytest.raises(MeasureError):
+        trim.fit_gain(previous, following, [0, 0, 0], [0.98] * 3, [0.0] * 3)
+
+
+def test_excitation_respects_the_input_range():
+    for change in (0.48, -0.48, 0.72, -0.72, 0.12):
+        drives = trim.excitation(change)
+        assert sum(drives) * trim.A1_NOMINAL == pytest.approx(change)
+        assert all(-trim.X_LIMIT <= 1 / 3 + drive <= trim.X_LIMIT for drive in drives)
+    assert len(trim.excitation(0.48)) == 2
+    assert len(trim.excitation(-0.48)) == 1
+
+
+def test_plan_holds_every_fitted_code_at_both_signs():
+    plan = trim.plan_cycles(trim.default_blocks())
+    fitted = plan.keys != ""
+    assert np.all(plan.drives[fitted] == 0)
+    assert np.all(plan.drives[1:][fitted[1:] & ~fitted[:-1]] == 0)
+    level, levels = 0.0, []
+    for code, drive in zip(plan.codes, plan.drives):
+        level = trim.nominal_beta(code) * level + trim.A1_NOMINAL * drive
+        levels.append(level)
+    levels = np.array(levels)
+    for key in set(plan.keys[fitted]):
+        chosen = levels[plan.keys == key]
+        assert chosen.max() > 0.05 and chosen.min() < -0.05
+    assert np.max(np.abs(levels)) <= trim.FULL_SWING + 1e-9
+
+
+def test_fit_of_several_codes_shares_one_offset():
+    previous = np.array([0.24, -0.24, 0.2, -0.2, 0.22, -0.22])
+    keys = np.array(["a", "a", "b", "b", "c", "c"])
+    betas = {"a": 0.96, "b": 1.0, "c": 1.06}
+    following = np.array([betas[key] for key in keys]) * previous - 3e-4
+    fitted, offset = trim.fit_poles(previous, following, keys)
+    for key, beta in betas.items():
+        assert fitted[key] == pytest.approx(beta, abs=1e-12)
+    assert offset == pytest.approx(-3e-4, abs=1e-12)
+    with pytest.raises(MeasureError):
+        trim.fit_poles(previous[:5], following[:5], keys[:5])
+
+
+def test_step_max_takes_the_largest_step_of_either_sign():
+    rising = 1 + 0.0016 * np.arange(64)
+    rising[32:] += 0.003
+    rising[48:] -= 0.0058
+    assert trim.step_max(rising) == pytest.approx(0.0046)
+    falling = 1 + 0.0016 * np.arange(64)
+    falling[32:] += 0.002
+    falling[48:] -= 0.0066
+    assert trim.step_max(falling) == pytest.approx(0.005)
+    assert trim.step_max(falling[::-1]) == pytest.approx(0.005)
+
+
+def test_code_unity_interpolates_and_fails_out_of_range():
+    assert trim.code_unity(0.96 + 0.0016 * np.arange(64)) == pytest.approx(25.0)
+    assert trim.code_unity(1.06 - 0.0016 * np.arange(64)) == pytest.approx(37.5)
+    with pytest.raises(MeasureError):
+        trim.code_unity(1.01 + 0.0016 * np.arange(64))
+
+
+def test_superposition_fills_codes_from_single_bits():
+    betas = {code: 0.96 + 0.0016 * code for code in (0, 1, 2, 4, 8, 16, 32)}
+    betas[31] = 0.96 + 0.0016 * 31 + 0.001
+    table, error = trim.code_table(betas)
+    assert table[63] == pytest.approx(0.96 + 0.0016 * 63)
+    assert table[31] == pytest.approx(betas[31])
+    assert error == pytest.approx(0.001)
+    with pytest.raises(MeasureError):
+        trim.code_table({0: 0.96, 1: 0.9616})
+
+
+def test_analyse_recovers_the_model_in_both_directions():
+    for start, step, unity in ((0.96, 0.0016, 25.0), (1.06, -0.0016, 37.5)):
+        plan = trim.plan_cycles(trim.default_blocks(), beta=linear(start, step))
+        origins, time, waves = run_model(plan, linear(start, step))
+        figures, table = trim.analyse(plan, origins, TIMING, time, waves)
+        assert figures["step_max"] == pytest.approx(abs(step), abs=1e-9)
+        assert figures["beta1_code0"] == pytest.approx(start, abs=1e-9)
+        assert figures["beta1_code63"] == pytest.approx(start + 63 * step, abs=1e-9)
+        assert figures["code_unity"] == pytest.approx(unity, abs=1e-6)
+        assert figures["a1"] == pytest.approx(0.4, abs=1e-9)
+        assert figures["beta1_swing_diff"] == pytest.approx(0, abs=1e-9)
+        assert figures["beta1_history_diff"] == pytest.approx(0, abs=1e-9)
+        assert figures["superposition_error"] == pytest.approx(0, abs=1e-9)
+        assert figures["integ2_sample_error"] == pytest.approx(1e-4, rel=1e-6)
+        if step > 0:
+            assert figures["u1_full_peak"] == pytest.approx(trim.FULL_SWING, rel=0.05)
+
+
+def test_analyse_finds_a_carry_step():
+    plan = trim.plan_cycles(trim.default_blocks())
+    origins, time, waves = run_model(plan, lambda code: 0.96 + 0.0016 * code + (0.004 if code >= 32 else 0))
+    figures, _ = trim.analyse(plan, origins, TIMING, time, waves)
+    assert figures["step_max"] == pytest.approx(0.0056, abs=1e-9)
+
+
+def test_analyse_rejects_a_short_record():
+    plan = trim.plan_cycles(trim.default_blocks())
+    origins, time, waves = run_model(plan, linear(0.96, 0.0016))
+    kept = time < origins[-3]
+    with pytest.raises(MeasureError):
+        trim.analyse(plan, origins, TIMING, time[kept], waves[:, kept])
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "trim_garbled.txt"), 6)
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "trim_missing.txt"), 6)
+
+
+def test_clock_pattern_keeps_its_edges_in_order():
+    edges = {True: (1.035e-6, 0.5e-9), False: (1.4933e-6, 0.3e-9)}
+    pattern = trim.clock_pattern(edges, 1.0e-6, 1.2)
+    times = [time for time, _ in pattern]
+    assert times == sorted(times)
+    assert pattern[0][1] == 0 and pattern[-1][1] == 0
+    assert max(level for _, level in pattern) == 1.2
+    falling_first = {True: (1.4933e-6, 0.5e-9), False: (1.0245e-6, 0.3e-9)}
+    assert trim.clock_pattern(falling_first, 1.0e-6, 1.2)[0][1] == 1.2
+    on_boundary = {True: (0.9801e-6, 0.5e-9), False: (1.4933e-6, 0.3e-9)}
+    with pytest.raises(MeasureError):
+        trim.clock_pattern(on_boundary, 1.0e-6, 1.2)
+
+
+def test_missing_settings_fail_without_figures(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "scileak.trim"], env=environment, capture_output=True, text=True,
+                            cwd=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_spread_over_samples(tmp_path):
+    for index, (unity, step) in enumerate(((24.0, 0.0017), (26.0, 0.0021), (25.0, 0.0019))):
+        folder = tmp_path / f"tt_sample_{index + 1}"
+        folder.mkdir()
+        lines = [f"{name} = 0.5\n" for name in trimspread.FIGURES if name not in ("code_unity", "step_max")]
+        (folder / "figures.txt").write_text(f"code_unity = {unity}\nstep_max = {step}\n" + "".join(lines))
+    runs = {str(path): trimspread.read_figures(path) for path in sorted(tmp_path.glob("*/figures.txt"))}
+    summary = trimspread.spread(runs, 3)
+    assert summary["code_unity"] == pytest.approx((25.0, 1.0, 24.0, 26.0))
+    assert summary["step_max"][2:] == pytest.approx((0.0017, 0.0021))
+    with pytest.raises(MeasureError):
+        trimspread.spread(runs, 20)
+    (tmp_path / "tt_sample_1" / "figures.txt").write_text("code_unity = twenty\n")
+    with pytest.raises(MeasureError):
+        trimspread.read_figures(tmp_path / "tt_sample_1" / "figures.txt")
