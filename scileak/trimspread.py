@@ -48,7 +48,7 @@ def main(arguments):
         return 2
     folder, expected = arguments
     try:
-        paths = sorted(glob.glob(os.path.join(folder, "*", "figures.txt")))
+        paths = sorted(glob.glob(os.path.join(folder, "*_sample_*", "figures.txt")))
         summary = spread({path: read_figures(path) for path in paths}, int(expected))
     except (MeasureError, ValueError) as error:
         print(f"trimspread: {error}", file=sys.stderr)
