@@ -55,7 +55,7 @@ XCi1 sump outp cap_cmim w=37.5u l=37.5u  ; a1 of 0.4 at the typical gain
 XCi2 sumn outn cap_cmim w=37.5u l=37.5u
 
 Xota vdda vss sump sumn topp topn outp outn vbn vbp refp refn p1 p1b p2 p2b ota1
-Xtrim vdd vss refn outp outn topp topn c0 c1 c2 c3 c4 c5 p1 p1b p2 p2b trim6
+Xtrim vdd vss outp outn topp topn c0 c1 c2 c3 c4 c5 p1 p1b p2 p2b trim6
 
 Xw1 sump vss cparasitic c=5f
 Xw2 sumn vss cparasitic c=5f
