@@ -64,13 +64,13 @@ def test_white_density_integrates_to_density_squared_times_width():
 
 
 def test_flicker_is_taken_out_of_the_thermal_variance():
-    frequency, density, flicker = read_noise(CASES / "noise_white_flicker.raw")
+    frequency, density, flicker = read_noise(CASES / "noise_white_flicker.txt")
     assert thermal_variance(frequency, density, flicker) == pytest.approx(1e-16 * (1e10 - 1e3), rel=1e-6)
     # 1e-12 V^2/Hz at 1 kHz falling as 1/f, from 10 Hz to 8 kHz; trapezoids on ten points a decade
     assert band_power(frequency, flicker, 10, 8e3) == pytest.approx(1e-9 * np.log(800), rel=0.05)
 
 
-@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_no_flicker.raw", "dout_garbled.txt", "missing.raw"])
+@pytest.mark.parametrize("name", ["noise_truncated.txt", "noise_no_flicker.txt", "dout_garbled.txt", "missing.raw"])
 def test_garbled_noise_output_fails(name):
     with pytest.raises(MeasureError):
         read_noise(CASES / name)
