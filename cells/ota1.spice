@@ -15,12 +15,12 @@ XC3 gp outp cap_cmim w=5.15u l=5.15u  ; 40 fF
 XC4 gp outn cap_cmim w=5.15u l=5.15u
 
 * nmos gate refresh, vbn against refn in phase 1, across gate and summing node in phase 2
-XC7 hp topp cap_cmim w=18.2u l=18.2u  ; equal to the level shift, half the error a cycle
-XC8 hn topn cap_cmim w=18.2u l=18.2u
-XM1 hp p1 vbn vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 0.5 pF within phase 1 at ss_cold
-XM2 hp p2 gnp vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3 hn p1 vbn vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM4 hn p2 gnn vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC7 hp topp cap_cmim w=25.8u l=25.8u  ; 1 pF, twice the level shift for less kT/C
+XC8 hn topn cap_cmim w=25.8u l=25.8u
+XM1 hp p1 vbn vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 1 pF within phase 1 at ss_cold
+XM2 hp p2 gnp vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM3 hn p1 vbn vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM4 hn p2 gnn vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * switched-capacitor common-mode feedback, vbp against the mean of refp and refn
 XC9 k ya cap_cmim w=5.15u l=5.15u  ; refreshes half the gate charge a cycle

@@ -19,6 +19,7 @@ LOWEST = 1e3
 HIGHEST = 10e9
 # flicker is counted in band from here, about the inverse of a long record
 FLICKER_LOWEST = 10
+FLICKER_REFERENCE = 10e3
 
 
 @dataclass(frozen=True)
@@ -140,9 +141,16 @@ def thermal_variance(frequency, density, flicker, lowest=LOWEST, highest=HIGHEST
     return held_variance(frequency, thermal, lowest, highest)
 
 
-def band_power(frequency, density, lowest, highest):
-    """Power of a density between two frequencies, for noise that stays where it is in frequency."""
-    return held_variance(frequency, density, lowest, highest)
+def flicker_power(frequency, flicker, reference=FLICKER_REFERENCE, lowest=FLICKER_LOWEST, highest=CLOCK / (2 * OSR)):
+    """In-band power of a 1/f density read at a reference frequency.
+
+    Below about 1 kHz the held phase leaks through its off switches and its loop opens, which
+    the clocked circuit never does, so the density is read above that and carried down as 1/f."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasureError(f"the noise spectrum does not reach {reference:g} Hz")
+    level = np.interp(np.log(reference), np.log(frequency), np.asarray(flicker, dtype=float) ** 2)
+    return float(level * reference * np.log(highest / lowest))
 
 
 def cmim(cells, subcircuit, instance, area):
@@ -215,7 +223,7 @@ def main():
         inband = total(terms)
         frequency, _, flicker = spectra[0]
         gain = cmim(cells, "integ1", "XCi1", area) / (3 * cmim(cells, "integ1", "XCp0", area))
-        flicker_inband = gain**2 * band_power(frequency, flicker, FLICKER_LOWEST, CLOCK / (2 * OSR))
+        flicker_inband = gain**2 * flicker_power(frequency, flicker)
     except (MeasureError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from scileak.measure import MeasureError
-from scileak.noise import (BOLTZMANN, Term, band_power, dbfs, held_variance, inband_fraction, read_noise,
+from scileak.noise import (BOLTZMANN, Term, flicker_power, dbfs, held_variance, inband_fraction, read_noise,
                            refresh_terms, sampled, thermal_variance, total)
 
 ROOT = Path(__file__).parent.parent
@@ -66,8 +66,9 @@ def test_white_density_integrates_to_density_squared_times_width():
 def test_flicker_is_taken_out_of_the_thermal_variance():
     frequency, density, flicker = read_noise(CASES / "noise_white_flicker.txt")
     assert thermal_variance(frequency, density, flicker) == pytest.approx(1e-16 * (1e10 - 1e3), rel=1e-6)
-    # 1e-12 V^2/Hz at 1 kHz falling as 1/f, from 10 Hz to 8 kHz; trapezoids on ten points a decade
-    assert band_power(frequency, flicker, 10, 8e3) == pytest.approx(1e-9 * np.log(800), rel=0.05)
+    # 1e-12 V^2/Hz at 1 kHz falling as 1/f, from 10 Hz to 8 kHz
+    assert flicker_power(frequency, flicker) == pytest.approx(1e-9 * np.log(800), rel=1e-6)
+    assert flicker_power(frequency, 2 * flicker) == pytest.approx(4e-9 * np.log(800), rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["noise_truncated.txt", "noise_no_flicker.txt", "dout_garbled.txt", "missing.raw"])
