@@ -7,7 +7,7 @@ XMnn outn gnn vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u p
 XMpn outn gp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * level shift, nmos side
-XC1 gnp sump cap_cmim w=7.3u l=7.3u  ; 80 fF, over ten gate loads
+XC1 gnp sump cap_cmim w=7.3u l=7.3u  ; 80 fF, over ten gate loads, its kT/C is shaped by integ1
 XC2 gnn sumn cap_cmim w=7.3u l=7.3u
 
 * one pmos gate for both sides, so its refresh noise is common mode only
