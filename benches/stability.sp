@@ -11,10 +11,12 @@ integrator step response held in the integrating phase
 * The real integ1 and integ2 run clocked cycles and are then held in phase 2 (clk low). A step
 * on refp reaches integ1 through its DAC units (+1/3, so one unit of difference and 1.5 units of
 * common mode) and integ2 through its split bottom plates (common mode only). A step on injp then
-* gives integ2 a differential step. Each response is fitted by scileak.stabilitypost with a
-* two-pole closed loop, whose damping gives the phase margin of the equivalent two-pole loop.
-* The fit holds while the held-phase circuit is linear over the step and its fast poles
-* (switch and plate time constants) lie well above the loop's own.
+* gives integ2 a differential step. scileak.stabilitypost fits each response, from 3 ns after the
+* step, with a two-pole closed loop whose damping gives the phase margin of the equivalent
+* two-pole loop. This holds while the held circuit is linear over the step and any further pole
+* is well above the loop's own. A response that shows one mode only gets its second pole at the
+* fastest rate that the skipped 3 ns could hide, so its margin is a lower bound (pm1_is_bound).
+* gain1 and gain2 are the OTA gains from gate to output, read from the settled step.
 
 .param period=976.5625n tstart=100n cycles=12
 .param thold={tstart+(cycles-0.5)*period}
