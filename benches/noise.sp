@@ -8,6 +8,10 @@ integrator noise held in the integrating phase
 .include ../cells/integ1.spice
 .include ../cells/integ2.spice
 
+* The real integ1 and integ2 run clocked cycles and are then held in phase 2 (clk low). The
+* noise of the charge on each Ci in that state is written for scileak.noise, which keeps its
+* thermal part, folds it as one white sample a cycle and adds kT/C of every phase-1 sampling.
+
 .param period=976.5625n tstart=100n cycles=12
 .param thold={tstart+(cycles-0.5)*period} tstop={thold+1u}
 

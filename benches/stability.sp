@@ -16,7 +16,8 @@ integrator step response held in the integrating phase
 * two-pole loop. This holds while the held circuit is linear over the step and any further pole
 * is well above the loop's own. A response that shows one mode only gets its second pole at the
 * fastest rate that the skipped 3 ns could hide, so its margin is a lower bound (pm1_is_bound).
-* gain1 and gain2 are the OTA gains from gate to output, read from the settled step.
+* gain1 and gain2 are the OTA gains from the summing node to the output (level shift included),
+* read from the settled step, and gate_gain1 and gate_gain2 those from the NMOS gate.
 
 .param period=976.5625n tstart=100n cycles=12
 .param thold={tstart+(cycles-0.5)*period}
@@ -80,10 +81,10 @@ XCa4 a2n 0 cap_cmim w=14.1u l=14.1u
 .ic v(xi1.xota.gp)=0.78 v(xi1.xota.k)=0.78 v(xi2.xota.gp)=0.78 v(xi2.xota.k)=0.78
 
 .control
-save u1p u1n u2p u2n xi1.xota.gnp xi1.xota.gnn xi2.xota.gnp xi2.xota.gnn p2 refp inj
+save u1p u1n u2p u2n xi1.xota.gnp xi1.xota.gnn xi2.xota.gnp xi2.xota.gnn p2 refp inj xi1.sump xi1.sumn xi2.sump xi2.sumn
 run
 linearize
-wrdata stability.txt u1p u1n u2p u2n xi1.xota.gnp xi1.xota.gnn xi2.xota.gnp xi2.xota.gnn p2 refp inj
+wrdata stability.txt u1p u1n u2p u2n xi1.xota.gnp xi1.xota.gnn xi2.xota.gnp xi2.xota.gnn p2 refp inj xi1.sump xi1.sumn xi2.sump xi2.sumn
 quit
 .endc
 .end

@@ -26,16 +26,16 @@ def margin(time, signal, step):
     return phase_margin(zeta), zeta, natural, bound
 
 
-def gain(time, output, gate, step):
+def gain(time, output, node, step):
     output_before, output_after = step_levels(time, output, step)
-    gate_before, gate_after = step_levels(time, gate, step)
-    if gate_after == gate_before:
-        raise MeasureError("the gate did not move with the step")
-    return -(output_after - output_before) / (gate_after - gate_before)
+    node_before, node_after = step_levels(time, node, step)
+    if node_after == node_before:
+        raise MeasureError("the OTA input did not move with the step")
+    return -(output_after - output_before) / (node_after - node_before)
 
 
 def analyse(time, waves, vdd):
-    u1p, u1n, u2p, u2n, g1p, g1n, g2p, g2n, phase2, refp, injection_drive = waves
+    u1p, u1n, u2p, u2n, g1p, g1n, g2p, g2n, phase2, refp, injection_drive, s1p, s1n, s2p, s2n = waves
     starts = crossings(time, phase2, vdd / 2)
     if len(starts) == 0:
         raise MeasureError("phase 2 never starts")
@@ -50,7 +50,8 @@ def analyse(time, waves, vdd):
     reference, injection = references[0], injections[0]
     if not (time[0] < reference - BASELINE and reference + WINDOW < injection and injection + WINDOW < time[-1]):
         raise MeasureError("the steps are too close to each other or to the ends of the held phase")
-    u1p, u1n, u2p, u2n, g1p, g1n, g2p, g2n = (wave[held] for wave in (u1p, u1n, u2p, u2n, g1p, g1n, g2p, g2n))
+    u1p, u1n, u2p, u2n, g1p, g1n, g2p, g2n, s1p, s1n, s2p, s2n = (
+        wave[held] for wave in (u1p, u1n, u2p, u2n, g1p, g1n, g2p, g2n, s1p, s1n, s2p, s2n))
 
     figures = {}
     records = {"1": (u1p - u1n, reference), "1_cm": ((u1p + u1n) / 2, reference),
@@ -59,8 +60,10 @@ def analyse(time, waves, vdd):
         figures[f"pm{name}_deg"], figures[f"zeta{name}"], natural, bound = margin(time, signal, step)
         figures[f"wn{name}_mrad_s"] = natural / 1e6
         figures[f"pm{name}_is_bound"] = int(bound)
-    figures["gain1"] = gain(time, u1p - u1n, g1p - g1n, reference)
-    figures["gain2"] = gain(time, u2p - u2n, g2p - g2n, injection)
+    figures["gain1"] = gain(time, u1p - u1n, s1p - s1n, reference)
+    figures["gain2"] = gain(time, u2p - u2n, s2p - s2n, injection)
+    figures["gate_gain1"] = gain(time, u1p - u1n, g1p - g1n, reference)
+    figures["gate_gain2"] = gain(time, u2p - u2n, g2p - g2n, injection)
     return figures
 
 
@@ -72,7 +75,7 @@ def main():
         print(f"stabilitypost: missing or unreadable setting {error}", file=sys.stderr)
         return 2
     try:
-        time, waves = read_wrdata(os.path.join(folder, "stability.txt"), 11)
+        time, waves = read_wrdata(os.path.join(folder, "stability.txt"), 15)
         figures = analyse(time, waves, vdd)
     except MeasureError as error:
         print(f"stabilitypost: {error}", file=sys.stderr)

@@ -101,11 +101,14 @@ def held_record(zeta1=0.7, zeta2=1.2, gain1=10.0, gain2=8.0, vdd=1.2):
     u2 = -0.2 + after(injection, zeta2, -0.06)
     u2cm = 0.6 + after(reference, 1.1, -0.005)
     gate1, gate2 = 0.002 - (u1 - 0.01) / gain1, 0.016 - (u2 + 0.2) / gain2
+    # the level shift passes 0.95 of the summing node to the gate
+    sum1, sum2 = gate1 / 0.95, gate2 / 0.95
     phase2 = np.where(time > hold, vdd, 0.0)
     refp = 0.9 + 0.05 * (time > reference)
     drive = vdd * (time < injection)
     waves = [u1cm + u1 / 2, u1cm - u1 / 2, u2cm + u2 / 2, u2cm - u2 / 2,
-             0.4 + gate1 / 2, 0.4 - gate1 / 2, 0.4 + gate2 / 2, 0.4 - gate2 / 2, phase2, refp, drive]
+             0.4 + gate1 / 2, 0.4 - gate1 / 2, 0.4 + gate2 / 2, 0.4 - gate2 / 2, phase2, refp, drive,
+             0.3 + sum1 / 2, 0.3 - sum1 / 2, 0.3 + sum2 / 2, 0.3 - sum2 / 2]
     return time, np.array(waves)
 
 
@@ -116,15 +119,17 @@ def test_bench_figures_from_a_known_record():
     assert figures["pm2_deg"] == pytest.approx(phase_margin(1.2), abs=1.0)
     assert figures["pm1_cm_deg"] == pytest.approx(phase_margin(0.9), abs=0.5)
     assert figures["pm2_cm_deg"] == pytest.approx(phase_margin(1.1), abs=1.0)
-    assert figures["gain1"] == pytest.approx(10.0, rel=0.01)
-    assert figures["gain2"] == pytest.approx(8.0, rel=0.01)
+    assert figures["gate_gain1"] == pytest.approx(10.0, rel=0.01)
+    assert figures["gate_gain2"] == pytest.approx(8.0, rel=0.01)
+    assert figures["gain1"] == pytest.approx(9.5, rel=0.01)
+    assert figures["gain2"] == pytest.approx(7.6, rel=0.01)
 
 
 def test_integrators_are_not_swapped():
     time, waves = held_record(zeta1=1.2, zeta2=0.7, gain1=8.0, gain2=10.0)
     figures = analyse(time, waves, 1.2)
     assert figures["pm1_deg"] > figures["pm2_deg"]
-    assert figures["gain1"] == pytest.approx(8.0, rel=0.01)
+    assert figures["gate_gain1"] == pytest.approx(8.0, rel=0.01)
 
 
 def test_record_without_the_injection_step_fails():
