@@ -21,8 +21,14 @@ def step_levels(time, signal, step):
 
 
 def margin(time, signal, step):
+    # leakage of the held floating nodes makes a slow ramp at ff_hot, taken out as it ran before the step
+    before = (time > step - BASELINE) & (time < step)
+    if np.count_nonzero(before) < 3:
+        raise MeasureError(f"no record before the step at {step * 1e6:.3f} us")
+    slope = np.polyfit(time[before] - step, signal[before], 1)[0]
     kept = (time >= step + SKIP) & (time <= step + WINDOW)
-    zeta, natural, _, bound = fit_two_pole(time[kept], signal[kept], hidden=time[kept][0] - step)
+    level = signal[kept] - slope * (time[kept] - step)
+    zeta, natural, _, bound = fit_two_pole(time[kept], level, hidden=time[kept][0] - step)
     return phase_margin(zeta), zeta, natural, bound
 
 

@@ -86,7 +86,7 @@ def test_damaged_record_fails(damage):
         fit_two_pole(time, response)
 
 
-def held_record(zeta1=0.7, zeta2=1.2, gain1=10.0, gain2=8.0, vdd=1.2):
+def held_record(zeta1=0.7, zeta2=1.2, gain1=10.0, gain2=8.0, vdd=1.2, drift=0.0):
     """Waves as benches/stability.sp writes them: a reference step at 1 us and an injection at 2.5 us."""
     time = np.arange(0, 3.6e-6, 0.5e-9)
     hold, reference, injection = 0.3e-6, 1.3e-6, 2.8e-6
@@ -99,7 +99,7 @@ def held_record(zeta1=0.7, zeta2=1.2, gain1=10.0, gain2=8.0, vdd=1.2):
     u1 = 0.01 + after(reference, zeta1, -0.006)
     u1cm = 0.6 + after(reference, 0.9, -0.004)
     u2 = -0.2 + after(injection, zeta2, -0.06)
-    u2cm = 0.6 + after(reference, 1.1, -0.005)
+    u2cm = 0.6 + after(reference, 1.1, -0.005) + drift * time
     gate1, gate2 = 0.002 - (u1 - 0.01) / gain1, 0.016 - (u2 + 0.2) / gain2
     # the level shift passes 0.95 of the summing node to the gate
     sum1, sum2 = gate1 / 0.95, gate2 / 0.95
@@ -123,6 +123,12 @@ def test_bench_figures_from_a_known_record():
     assert figures["gate_gain2"] == pytest.approx(8.0, rel=0.01)
     assert figures["gain1"] == pytest.approx(9.5, rel=0.01)
     assert figures["gain2"] == pytest.approx(7.6, rel=0.01)
+
+
+def test_leakage_ramp_is_taken_out():
+    time, waves = held_record(drift=-300.0)
+    figures = analyse(time, waves, 1.2)
+    assert figures["pm2_cm_deg"] == pytest.approx(phase_margin(1.1), abs=1.0)
 
 
 def test_integrators_are_not_swapped():
