@@ -22,6 +22,10 @@ XMa1 a1p p1 u1p 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMa2 a1n p1 u1n 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMa3 a2p p1 u2p 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMa4 a2n p1 u2n 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa1p a1p p1b u1p vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa2p a1n p1b u1n vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa3p a2p p1b u2p vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa4p a2n p1b u2n vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMa5 a1p p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMa6 a1n p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMa7 a2p p2 refn 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -60,14 +64,14 @@ xsplit2 vdd vdda1 vdda2 refp refn inp inn clk t1p t1n s2p s2n frontend
 .ic v(s1p)={vdd} v(s1n)=0 v(s2p)={vdd} v(s2n)=0
 
 * floating gates and refresh nodes from the rails too
-.ic v(xlow.xi1.xota.gnp)=0 v(xlow.xi1.xota.gnn)=0 v(xlow.xi1.xota.gpp)=0 v(xlow.xi1.xota.gpn)=0
-.ic v(xlow.xi1.xota.hp)=0 v(xlow.xi1.xota.hn)=0 v(xlow.xi1.xota.kp)=0 v(xlow.xi1.xota.kn)=0
-.ic v(xlow.xi2.xota.gnp)=0 v(xlow.xi2.xota.gnn)=0 v(xlow.xi2.xota.gpp)=0 v(xlow.xi2.xota.gpn)=0
-.ic v(xlow.xi2.xota.hp)=0 v(xlow.xi2.xota.hn)=0 v(xlow.xi2.xota.kp)=0 v(xlow.xi2.xota.kn)=0
-.ic v(xhigh.xi1.xota.gnp)={vdd} v(xhigh.xi1.xota.gnn)={vdd} v(xhigh.xi1.xota.gpp)={vdd} v(xhigh.xi1.xota.gpn)={vdd}
-.ic v(xhigh.xi1.xota.hp)={vdd} v(xhigh.xi1.xota.hn)={vdd} v(xhigh.xi1.xota.kp)={vdd} v(xhigh.xi1.xota.kn)={vdd}
-.ic v(xhigh.xi2.xota.gnp)={vdd} v(xhigh.xi2.xota.gnn)={vdd} v(xhigh.xi2.xota.gpp)={vdd} v(xhigh.xi2.xota.gpn)={vdd}
-.ic v(xhigh.xi2.xota.hp)={vdd} v(xhigh.xi2.xota.hn)={vdd} v(xhigh.xi2.xota.kp)={vdd} v(xhigh.xi2.xota.kn)={vdd}
+.ic v(xlow.xi1.xota.gnp)=0 v(xlow.xi1.xota.gnn)=0 v(xlow.xi1.xota.gp)=0
+.ic v(xlow.xi1.xota.hp)=0 v(xlow.xi1.xota.hn)=0 v(xlow.xi1.xota.k)=0
+.ic v(xlow.xi2.xota.gnp)=0 v(xlow.xi2.xota.gnn)=0 v(xlow.xi2.xota.gp)=0
+.ic v(xlow.xi2.xota.hp)=0 v(xlow.xi2.xota.hn)=0 v(xlow.xi2.xota.k)=0
+.ic v(xhigh.xi1.xota.gnp)={vdd} v(xhigh.xi1.xota.gnn)={vdd} v(xhigh.xi1.xota.gp)={vdd}
+.ic v(xhigh.xi1.xota.hp)={vdd} v(xhigh.xi1.xota.hn)={vdd} v(xhigh.xi1.xota.k)={vdd}
+.ic v(xhigh.xi2.xota.gnp)={vdd} v(xhigh.xi2.xota.gnn)={vdd} v(xhigh.xi2.xota.gp)={vdd}
+.ic v(xhigh.xi2.xota.hp)={vdd} v(xhigh.xi2.xota.hn)={vdd} v(xhigh.xi2.xota.k)={vdd}
 
 .tran 5n {40*period} uic
 .control
