@@ -130,3 +130,69 @@ def phase_timing(time, phase1, phase2, vdd):
     if not widths or not both:
         raise MeasureError("no whole phase 2 between the phase-1 edges")
     return min(widths), min(both), max(both)
+
+
+def read_table(path, names):
+    """Time and the named vectors from an ngspice wrdata file written under wr_vecnames and wr_singlescale."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two time points")
+    header = lines[0]
+    if header[0] != "time":
+        raise MeasureError(f"{path} has no header of vector names")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not {len(header)} numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path} has a line that is not {len(header)} numbers")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path} has a time column that does not increase")
+    return table[:, 0], {name: table[:, header.index(name)] for name in names}
+
+
+def transition_times(time, signal, vdd, low=0.1, high=0.9):
+    """Durations of every whole transition between `low` and `high` of vdd, rising and falling, in order of time.
+
+    A transition is timed from leaving one level to reaching the other. An excursion that returns to the level
+    it left (a glitch or an overshoot) is not a transition, and one already under way at the start of the record
+    is left out."""
+    events = sorted([(moment, "leave low") for moment in crossings(time, signal, low * vdd)]
+                    + [(moment, "reach low") for moment in crossings(time, signal, low * vdd, rising=False)]
+                    + [(moment, "leave high") for moment in crossings(time, signal, high * vdd, rising=False)]
+                    + [(moment, "reach high") for moment in crossings(time, signal, high * vdd)])
+    level = "low" if signal[0] < low * vdd else "high" if signal[0] > high * vdd else None
+    left, durations = time[0], []
+    for moment, event in events:
+        verb, place = event.split()
+        if verb == "leave":
+            left = moment
+        else:
+            if level is not None and level != place:
+                durations.append(moment - left)
+            level = place
+    return np.array(durations)
+
+
+def delays_after(time, reference, signal, threshold, rising=True):
+    """For each crossing of the signal, the time since the latest crossing of the reference in either direction.
+
+    Returns the delays and, for each, whether that reference crossing was a rising one. A crossing with no
+    reference crossing before it is left out."""
+    up, down = crossings(time, reference, threshold), crossings(time, reference, threshold, rising=False)
+    marks = np.concatenate((up, down))
+    kinds = np.concatenate((np.ones(len(up), bool), np.zeros(len(down), bool)))
+    order = np.argsort(marks)
+    marks, kinds = marks[order], kinds[order]
+    edges = crossings(time, signal, threshold, rising)
+    index = np.searchsorted(marks, edges) - 1
+    kept = index >= 0
+    return edges[kept] - marks[index[kept]], kinds[index[kept]]

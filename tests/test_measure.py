@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scileak.measure import (LEVELS, MeasureError, mean_error_pct, read_wrdata, rising_edges, sample_codes,
-                             sinc2_mean, sinc2_weights)
+from scileak.measure import (LEVELS, MeasureError, delays_after, mean_error_pct, read_table, read_wrdata, rising_edges,
+                             sample_codes, sinc2_mean, sinc2_weights, transition_times)
 from scileak.plots import read_codes
 
 CASES = Path(__file__).parent / "cases"
@@ -159,3 +159,73 @@ def test_post_fails_on_a_run_of_the_wrong_length(tmp_path, cycles):
 def test_post_fails_without_its_settings(tmp_path):
     write_run(tmp_path, second_order_codes(0.25))
     assert run_post(tmp_path, 0.25, vdd="").returncode != 0
+
+
+def trapezoids(rise_edge, fall_edge, time=np.arange(0, 100e-9, 0.01e-9)):
+    """Two pulses from 0 to 1 V with linear edges, starting at 10 ns and 60 ns and 20 ns wide at the top."""
+    phase = np.mod(time - 10e-9, 50e-9)
+    return time, np.minimum(np.clip(phase / rise_edge, 0, 1), np.clip((rise_edge + 20e-9 + fall_edge - phase) / fall_edge, 0, 1))
+
+
+@pytest.mark.parametrize("rise_edge, fall_edge", [(2e-9, 5e-9), (5e-9, 2e-9)])
+def test_transitions_are_timed_from_10_to_90_percent(rise_edge, fall_edge):
+    time, signal = trapezoids(rise_edge, fall_edge)
+    assert transition_times(time, signal, 1.0) == pytest.approx([0.8 * rise_edge, 0.8 * fall_edge] * 2, abs=0.02e-9)
+
+
+def test_transition_cut_off_at_the_start_is_left_out():
+    time, signal = trapezoids(2e-9, 5e-9)
+    kept = time > 11e-9
+    assert transition_times(time[kept], signal[kept], 1.0) == pytest.approx([4e-9, 1.6e-9, 4e-9], abs=0.02e-9)
+
+
+def test_glitch_is_not_a_transition():
+    time, signal = trapezoids(2e-9, 5e-9)
+    bump = 0.3 * np.exp(-((time - 45e-9) / 1e-9) ** 2) - 0.3 * np.exp(-((time - 20e-9) / 1e-9) ** 2)
+    assert transition_times(time, signal + bump, 1.0) == pytest.approx([1.6e-9, 4e-9] * 2, abs=0.02e-9)
+
+
+def test_delays_name_the_clock_edge_they_follow():
+    time, clock = trapezoids(1e-9, 1e-9)
+    late = np.roll(clock, 300)
+    rises, after_rise = delays_after(time, clock, late, 0.5)
+    falls, after_fall = delays_after(time, clock, late, 0.5, rising=False)
+    assert rises == pytest.approx([3e-9, 3e-9], abs=0.02e-9) and all(after_rise)
+    assert falls == pytest.approx([3e-9, 3e-9], abs=0.02e-9) and not any(after_fall)
+
+
+def test_delay_past_the_next_clock_edge_is_taken_from_that_edge():
+    time, clock = trapezoids(1e-9, 1e-9)
+    late = np.roll(clock, 2500)
+    rises, after_rise = delays_after(time, clock, late, 0.5)
+    assert rises == pytest.approx([4e-9, 4e-9], abs=0.02e-9) and not any(after_rise)
+
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+
+
+def test_table_is_read_by_name(tmp_path):
+    write_table(tmp_path / "t.txt", ["time", "v(a)", "v(b)"], [[0, 1, 2], [1e-9, 3, 4], [2e-9, 5, 6]])
+    time, table = read_table(tmp_path / "t.txt", ["v(b)", "v(a)"])
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(table["v(b)"]) == [2, 4, 6] and list(table["v(a)"]) == [1, 3, 5]
+
+
+@pytest.mark.parametrize("header, rows, words", [
+    (["time", "v(a)"], [[0, 1], [1e-9, 2], [2e-9, 3]], "lacks v[(]b[)]"),
+    (["v(a)", "v(b)"], [[0, 1], [1e-9, 2], [2e-9, 3]], "no header"),
+    (["time", "v(a)", "v(b)"], [[0, 1, 2], [1e-9, 3], [2e-9, 5, 6]], "not 3 numbers"),
+    (["time", "v(a)", "v(b)"], [[0, 1, 2], [1e-9, "x", 4], [2e-9, 5, 6]], "not 3 numbers"),
+    (["time", "v(a)", "v(b)"], [[0, 1, 2], [1e-9, "nan", 4], [2e-9, 5, 6]], "not finite"),
+    (["time", "v(a)", "v(b)"], [[0, 1, 2], [2e-9, 3, 4], [1e-9, 5, 6]], "does not increase"),
+    (["time", "v(a)", "v(b)"], [[0, 1, 2]], "fewer than two")])
+def test_bad_tables_fail(tmp_path, header, rows, words):
+    write_table(tmp_path / "t.txt", header, rows)
+    with pytest.raises(MeasureError, match=words):
+        read_table(tmp_path / "t.txt", ["v(a)", "v(b)"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(tmp_path / "none.txt", ["v(a)"])
