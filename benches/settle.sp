@@ -9,6 +9,7 @@ first integrator settling with a full-scale dac step
 .include ../cells/integ2.spice
 .include ../cells/adder.spice
 .include ../cells/comparator.spice
+.include ../build/loop_logic.spice
 
 .param tclk=976.5625n tstart=100n cycles=13
 .param vcm={0.5*(vrefp+vrefn)}
@@ -33,18 +34,21 @@ vck ckb 0 pulse(0 {vdd} {tstart} 2n 2n {0.48*tclk-2n} {tclk})
 rck ckb clk 100
 cck clk 0 1p
 
-* dac at +1 and -1 on alternate cycles, arriving 25 ns after the clock falls, later than the logic would
-vsa sab 0 pulse(0 {vdd} {tstart+0.48*tclk+25n} 1n 1n {0.52*tclk-23n} {2*tclk})
-rsa sab sa 1k
-csa sa 0 0.2p
-vsb sbb 0 pulse(0 {vdd} {tstart+1.48*tclk+25n} 1n 1n {0.52*tclk-23n} {2*tclk})
-rsb sbb sb 1k
-csb sb 0 0.2p
+* all three comparators high on alternate cycles (dac at +1, then -1), 3 ns after the clock falls
+vq qb 0 pulse(0 {vdd} {tstart+0.48*tclk+3n} 0.5n 0.5n {tclk-0.5n} {2*tclk})
+rq qb q 1k
+cq q 0 10f
+vrs rsb 0 pwl(0 0 {tstart+1.6*tclk} 0 {tstart+1.6*tclk+2n} {vdd})
+rrs rsb rst_n 1k
+crs rst_n 0 1p
+
+* the loop logic gates the dac selections with p2, as in the modulator
+xlogic vdd 0 p1 rst_n p2 q q q sa0 sa1 sa2 sb0 sb1 sb2 dout0 dout1 loop_logic
 
 * first integrator at trim code 24, loaded by the second and three adders with their comparators
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
 xbias vdd 0 vbn vbp bias
-xint1 vdd 0 vdda inp inn refp refn sa sa sa sb sb sb 0 0 0 vdd vdd 0 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
+xint1 vdd 0 vdda inp inn refp refn sa0 sa1 sa2 sb0 sb1 sb2 0 0 0 vdd vdd 0 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
 xint2 vdd 0 vdd u1p u1n 0 0 refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
 xadd0 vdd 0 refp refn p1e p1eb p2 p2b inp inn u1p u1n u2p u2n refp refn 0 0 0 0 0 0 y0p y0n adder
 xadd1 vdd 0 refp refn p1e p1eb p2 p2b inp inn u1p u1n u2p u2n refn refn 0 0 0 0 0 0 y1p y1n adder
@@ -58,9 +62,14 @@ xcmp2 vdd 0 y2p y2n cmpclk t2 t2b comparator
 .meas tran ota1_ua param='ida*1e6'
 
 .control
-save v(p1) v(p2) v(u1p) v(u1n) i(vda)
+set wr_vecnames
+set wr_singlescale
+save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(cmpclk) i(vda)
+save v(xclk.clkn) v(xclk.clkd) v(xclk.gap1a) v(xclk.gap1b) v(xclk.gap1c) v(xclk.gap1d) v(xclk.gap1e) v(xclk.p2d) v(xclk.req1) v(xclk.req1n) v(xclk.req1s) v(xclk.hold1a) v(xclk.held1) v(xclk.late1n) v(xclk.late1)
+save v(xclk.gap2a) v(xclk.gap2b) v(xclk.gap2c) v(xclk.gap2d) v(xclk.gap2e) v(xclk.p1d) v(xclk.req2) v(xclk.req2n) v(xclk.req2s) v(xclk.hold2a) v(xclk.held2) v(xclk.late2n) v(xclk.late2)
+save v(u1p) v(u1n) v(xint1.sump) v(xint1.sumn) v(xint1.topp) v(xint1.topn) v(sa0) v(sb0)
 run
-wrdata settle.txt v(p1) v(p2) v(u1p) v(u1n)
+wrdata settle.txt v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(cmpclk) v(xclk.clkn) v(xclk.clkd) v(xclk.gap1a) v(xclk.gap1b) v(xclk.gap1c) v(xclk.gap1d) v(xclk.gap1e) v(xclk.p2d) v(xclk.req1) v(xclk.req1n) v(xclk.req1s) v(xclk.hold1a) v(xclk.held1) v(xclk.late1n) v(xclk.late1) v(xclk.gap2a) v(xclk.gap2b) v(xclk.gap2c) v(xclk.gap2d) v(xclk.gap2e) v(xclk.p1d) v(xclk.req2) v(xclk.req2n) v(xclk.req2s) v(xclk.hold2a) v(xclk.held2) v(xclk.late2n) v(xclk.late2) v(u1p) v(u1n) v(xint1.sump) v(xint1.sumn) v(xint1.topp) v(xint1.topn) v(sa0) v(sb0)
 quit
 .endc
 .end

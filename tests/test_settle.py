@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from scileak.measure import MeasureError, crossings, phase_timing, settle_time
+from scileak.settlepost import INTERNAL, SUMMING
 
 ROOT = Path(__file__).parent.parent
 
@@ -106,14 +107,52 @@ def test_crossings_are_interpolated_in_both_directions():
     assert crossings(time, signal, 0.25, rising=False) == pytest.approx([2.75])
 
 
-def write_settle_run(folder, tau=20e-9, cycles=14, vdd=1.2):
-    time, phase1, phase2, _ = clocks(cycles=cycles, vdd=vdd)
-    period, start2 = 976.5625e-9, 0.48 * 976.5625e-9 + 8e-9
-    cycle = np.floor(time / period)
+PERIOD = 976.5625e-9
+HIGH = 0.48 * PERIOD
+VDD = 1.2
+# 50% points after the start of each period, rise then fall, and the 0-100% edge times
+TIMING = {"clk": (0, HIGH, 2e-9, 2e-9), "p1e": (15.8e-9, HIGH + 1.5e-9, 1.5e-9, 1.5e-9),
+          "p1": (16.0e-9, HIGH + 4.5e-9, 1.5e-9, 1.5e-9), "p2e": (HIGH + 12.3e-9, PERIOD + 1.5e-9, 1.5e-9, 1.5e-9),
+          "p2": (HIGH + 12.5e-9, PERIOD + 4.0e-9, 1.5e-9, 1.5e-9), "cmpclk": (HIGH + 2e-9, PERIOD + 16.8e-9, 1e-9, 1e-9)}
+COPIES = {"p1b": "p1", "p1eb": "p1e", "p2b": "p2", "p2eb": "p2e"}
+
+
+def pulses(time, rise, fall, rise_edge, fall_edge):
+    """Periodic trapezoid from 0 to VDD whose linear edges cross 50% at `rise` and `fall` in each period."""
+    phase = np.mod(time - rise + rise_edge / 2, PERIOD)
+    width = fall - rise - rise_edge / 2 - fall_edge / 2
+    up = np.clip(phase / rise_edge, 0, 1)
+    down = np.clip((rise_edge + width + fall_edge - phase) / fall_edge, 0, 1)
+    return VDD * np.minimum(up, down)
+
+
+def write_settle_run(folder, taus=(20e-9, 20e-9), cycles=14, internal=None, sums=None):
+    """A settle.txt with the clocks of TIMING, a u1 step each phase 2 whose time constant alternates between
+    the two taus, internal clkgen nodes with the given (rise, fall) edges and summing nodes with given minima."""
+    time = np.arange(0, cycles * PERIOD, 0.25e-9)
+    waves = {"clk": pulses(time, *TIMING["clk"])}
+    for name in ("p1e", "p1", "p2e", "p2", "cmpclk"):
+        waves[name] = pulses(time, *TIMING[name])
+    for name, source in COPIES.items():
+        waves[name] = VDD - waves[source]
+    edges = {name: (1e-9, 1e-9) for name in INTERNAL}
+    edges.update(internal or {})
+    for name, (rise_edge, fall_edge) in edges.items():
+        waves[f"xclk.{name}"] = pulses(time, 100e-9, 300e-9, rise_edge, fall_edge)
+    cycle = np.floor(time / PERIOD)
     level = np.where(np.mod(cycle, 2) == 0, 0.1, -0.1)
-    since = np.mod(time, period) - start2
+    tau = np.where(np.mod(cycle, 2) == 0, taus[0], taus[1])
+    since = np.mod(time, PERIOD) - TIMING["p2"][0]
     output = np.where(since > 0, level - 2 * level * np.exp(-np.clip(since, 0, None) / tau), -level)
-    np.savetxt(folder / "settle.txt", np.column_stack([time, phase1, time, phase2, time, 0.6 + output / 2, time, 0.6 - output / 2]))
+    waves["u1p"], waves["u1n"] = 0.6 + output / 2, 0.6 - output / 2
+    lows = {name: 0.3 for name in SUMMING}
+    lows.update(sums or {})
+    for name, low in lows.items():
+        waves[name] = 0.3 - (0.3 - low) * np.exp(-((time - 5e-6) / 2e-9) ** 2)
+    names = list(waves)
+    with open(folder / "settle.txt", "w") as file:
+        file.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
+        np.savetxt(file, np.column_stack([time] + [waves[name] for name in names]), fmt="%.6e")
 
 
 def run_settle_post(folder, vdd="1.2"):
@@ -123,7 +162,7 @@ def run_settle_post(folder, vdd="1.2"):
 
 
 def test_settle_post_reads_a_known_time_constant(tmp_path):
-    write_settle_run(tmp_path, tau=20e-9)
+    write_settle_run(tmp_path)
     code, values = run_settle_post(tmp_path)
     assert code == 0
     assert float(values["settle_ns"]) == pytest.approx(20 * np.log(1000), rel=0.02)
@@ -132,10 +171,87 @@ def test_settle_post_reads_a_known_time_constant(tmp_path):
     assert float(values["nonoverlap_max_ns"]) == pytest.approx(12, abs=0.3)
 
 
+@pytest.mark.parametrize("taus", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_settle_post_takes_the_slower_window(tmp_path, taus):
+    write_settle_run(tmp_path, taus=taus)
+    code, values = run_settle_post(tmp_path)
+    assert code == 0
+    assert float(values["settle_ns"]) == pytest.approx(30 * np.log(1000), rel=0.02)
+
+
+def test_settle_post_times_the_phases_against_the_clock(tmp_path):
+    write_settle_run(tmp_path)
+    code, values = run_settle_post(tmp_path)
+    assert code == 0
+    expected = {"p1e_rise_ns": 15.8, "p1e_fall_ns": 1.5, "p1_rise_ns": 16.0, "p1_fall_ns": 4.5, "p2e_rise_ns": 12.3,
+                "p2e_fall_ns": 1.5, "p2_rise_ns": 12.5, "p2_fall_ns": 4.0, "cmpclk_rise_ns": 2.0, "cmpclk_fall_ns": 16.8}
+    for name, delay in expected.items():
+        assert float(values[name]) == pytest.approx(delay, abs=0.05), name
+    assert float(values["p1e_edge_ns"]) == pytest.approx(1.2, abs=0.05)
+    assert float(values["cmpclk_edge_ns"]) == pytest.approx(0.8, abs=0.05)
+    assert float(values["lead_min_ns"]) == pytest.approx(2.5, abs=0.05)
+
+
+def test_settle_post_signs_the_lead(tmp_path):
+    write_settle_run(tmp_path)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(p2e)", "v(swap)").replace("v(p2)", "v(p2e)").replace("v(swap)", "v(p2)")
+    (tmp_path / "settle.txt").write_text("\n".join(lines))
+    code, values = run_settle_post(tmp_path)
+    assert code == 0
+    assert float(values["lead_min_ns"]) == pytest.approx(-2.5, abs=0.05)
+
+
+@pytest.mark.parametrize("internal", [{"gap1c": (1e-9, 4e-9), "held2": (3e-9, 1e-9)},
+                                      {"gap1c": (3e-9, 1e-9), "held2": (1e-9, 4e-9)}])
+def test_settle_post_finds_the_slowest_internal_edge(tmp_path, internal):
+    write_settle_run(tmp_path, internal=internal)
+    code, values = run_settle_post(tmp_path)
+    assert code == 0
+    assert float(values["clkgen_edge_ns"]) == pytest.approx(3.2, abs=0.05)
+
+
+@pytest.mark.parametrize("sums", [{"xint1.sump": 0.05, "xint1.topn": -0.02}, {"xint1.sump": -0.02, "xint1.topn": 0.05}])
+def test_settle_post_reports_the_lowest_summing_node(tmp_path, sums):
+    write_settle_run(tmp_path, sums=sums)
+    code, values = run_settle_post(tmp_path)
+    assert code == 0
+    assert float(values["sum_min_v"]) == pytest.approx(-0.02, abs=1e-3)
+
+
 def test_settle_post_fails_without_its_file(tmp_path):
-    assert run_settle_post(tmp_path)[0] != 0
+    code, values = run_settle_post(tmp_path)
+    assert code != 0 and not values
 
 
 def test_settle_post_fails_on_a_short_run(tmp_path):
     write_settle_run(tmp_path, cycles=6)
-    assert run_settle_post(tmp_path)[0] != 0
+    code, values = run_settle_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_settle_post_fails_on_a_missing_vector(tmp_path):
+    write_settle_run(tmp_path)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(xclk.held2)", "v(xclk.heldx)")
+    (tmp_path / "settle.txt").write_text("\n".join(lines))
+    code, values = run_settle_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_settle_post_fails_on_swapped_phases(tmp_path):
+    write_settle_run(tmp_path)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(p1e)", "v(swap)").replace("v(p2e)", "v(p1e)").replace("v(swap)", "v(p2e)")
+    (tmp_path / "settle.txt").write_text("\n".join(lines))
+    code, values = run_settle_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_settle_post_fails_on_a_garbled_line(tmp_path):
+    write_settle_run(tmp_path)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[20000] = lines[20000][:40]
+    (tmp_path / "settle.txt").write_text("\n".join(lines))
+    code, values = run_settle_post(tmp_path)
+    assert code != 0 and not values
