@@ -38,6 +38,8 @@ cck clk 0 1p
 vq qb 0 pulse(0 {vdd} {tstart+0.48*tclk+3n} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 rq qb q 1k
 cq q 0 10f
+
+* reset released after two cycles
 vrs rsb 0 pwl(0 0 {tstart+1.6*tclk} 0 {tstart+1.6*tclk+2n} {vdd})
 rrs rsb rst_n 1k
 crs rst_n 0 1p
