@@ -10,11 +10,11 @@ integrator common-mode start-up from railed outputs
 
 .param period=976.5625n
 
-* one modulator front end per initial state, trim code 0
-.subckt frontend vdd vdda1 vdda2 refp refn inp inn clk u1p u1n u2p u2n
+* one modulator front end per initial state, at the corner's trim code
+.subckt frontend vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 u1p u1n u2p u2n
 xbias vdd 0 vbn vbp bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
-xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 0 0 0 0 0 0 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
+xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 0 0 0 c0 c1 c2 c3 c4 c5 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
 xi2 vdd 0 vdda2 u1p u1n 0 0 refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
 
 * adder inputs, 300 fF a side on u1 and u2 while tracking
@@ -54,11 +54,21 @@ rin in inn 50
 vck ck 0 pulse(0 {vdd} 0 2n 2n {0.48*period-2n} {period})
 rck ck clk 200
 
+* trim code for beta1 = 1 at the corner, from the trim bench: 23 at ss_cold (1.08 V), 24 at tt
+* (1.2 V) and 25 at ff_hot (1.32 V), told apart by the supply
+.param code={vdd < 1.14 ? 23 : (vdd > 1.26 ? 25 : 24)}
+ec0 c0 0 vdd 0 {code - 2*floor(code/2)}
+ec1 c1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+ec2 c2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+ec3 c3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+ec4 c4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+ec5 c5 0 vdd 0 {floor(code/32)}
+
 * a split first integrator overdrives the second, so each integrator gets its own split copy.
-xlow vdd vdda1 vdda2 refp refn inp inn clk l1p l1n l2p l2n frontend
-xhigh vdd vdda1 vdda2 refp refn inp inn clk h1p h1n h2p h2n frontend
-xsplit1 vdd vdda1 vdda2 refp refn inp inn clk s1p s1n t2p t2n frontend
-xsplit2 vdd vdda1 vdda2 refp refn inp inn clk t1p t1n s2p s2n frontend
+xlow vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 l1p l1n l2p l2n frontend
+xhigh vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 h1p h1n h2p h2n frontend
+xsplit1 vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 s1p s1n t2p t2n frontend
+xsplit2 vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 t1p t1n s2p s2n frontend
 .ic v(l1p)=0 v(l1n)=0 v(l2p)=0 v(l2n)=0
 .ic v(h1p)={vdd} v(h1n)={vdd} v(h2p)={vdd} v(h2n)={vdd}
 .ic v(s1p)={vdd} v(s1n)=0 v(s2p)={vdd} v(s2n)=0

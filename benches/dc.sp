@@ -29,20 +29,22 @@ vrs rsb 0 pwl(0 0 {tstart+1.6*tclk} 0 {tstart+1.6*tclk+2n} {vdd})
 rrs rsb rst_n 1k
 crs rst_n 0 1p
 
-* trim code 24 (011000), injection and dither off
-xdut vdd 0 refp refn inp inn clk rst_n 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 dout0 dout1 modulator
+* trim code for beta1 = 1 at the corner, from the trim bench: 23 at ss_cold (1.08 V), 24 at tt
+* (1.2 V) and 25 at ff_hot (1.32 V), told apart by the supply
+.param code={vdd < 1.14 ? 23 : (vdd > 1.26 ? 25 : 24)}
+ec0 c0 0 vdd 0 {code - 2*floor(code/2)}
+ec1 c1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+ec2 c2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+ec3 c3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+ec4 c4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+ec5 c5 0 vdd 0 {floor(code/32)}
 
-* step limiter, connected to nothing
-* its corners keep the steps short from 8.5 to 18.4 ns after each rising clk edge, while p1e and
-* p1 rise. A long step there makes newton diverge in the kit's mos model and stops the run with
-* 'timestep too small'. Move the window with any change to clkgen's delays.
-vstep stp 0 pwl(0 0 8.5n 0 8.8n 1 9.1n 0 9.4n 1 9.7n 0 10.0n 1 10.3n 0 10.6n 1 10.9n 0 11.2n 1
-+ 11.5n 0 11.8n 1 12.1n 0 12.4n 1 12.7n 0 13.0n 1 13.3n 0 13.6n 1 13.9n 0 14.2n 1 14.5n 0 14.8n 1
-+ 15.1n 0 15.4n 1 15.7n 0 16.0n 1 16.3n 0 16.6n 1 16.9n 0 17.2n 1 17.5n 0 17.8n 1 18.1n 0 18.4n 1
-+ {tclk} 0) r=0 td={tstart}
-rstep stp 0 1meg
+* injection and dither off
+xdut vdd 0 refp refn inp inn clk rst_n c0 c1 c2 c3 c4 c5 0 0 0 0 0 0 0 0 dout0 dout1 modulator
 
-.option klu
+* a looser truncation-error tolerance on the time step, not on the solution (reltol stays 1e-4),
+* cuts the rejected steps
+.option klu trtol=20
 .tran 5n {tstart+cycles*tclk} 0 10n uic
 .meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
 .meas tran idd_ua param='-idd_avg*1e6'
@@ -52,7 +54,7 @@ rstep stp 0 1meg
 .meas tran irefn_ua param='-irefn_avg*1e6'
 
 .control
-save v(clk) v(dout0) v(dout1) i(vdd)
+save v(clk) v(dout0) v(dout1) i(vdd) i(vrp) i(vrn)
 run
 wrdata dout.txt v(clk) v(dout0) v(dout1)
 rusage all

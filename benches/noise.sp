@@ -39,9 +39,19 @@ bck ck 0 v='v(free) * u({thold} - time)'
 rck ck clk 200
 
 
+* trim code for beta1 = 1 at the corner, from the trim bench: 23 at ss_cold (1.08 V), 24 at tt
+* (1.2 V) and 25 at ff_hot (1.32 V), told apart by the supply
+.param code={vdd < 1.14 ? 23 : (vdd > 1.26 ? 25 : 24)}
+ec0 c0 0 vdd 0 {code - 2*floor(code/2)}
+ec1 c1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+ec2 c2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+ec3 c3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+ec4 c4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+ec5 c5 0 vdd 0 {floor(code/32)}
+
 xbias vdd 0 vbn vbp bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
-xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 0 0 0 vdd vdd 0 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
+xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 c0 c1 c2 c3 c4 c5 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
 xi2 vdd 0 vdda2 u1p u1n vdd vdd refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
 
 * adder inputs, 300 fF a side on u1 and u2 while tracking

@@ -47,10 +47,20 @@ crs rst_n 0 1p
 * the loop logic gates the dac selections with p2, as in the modulator
 xlogic vdd 0 p1 rst_n p2 q q q sa0 sa1 sa2 sb0 sb1 sb2 dout0 dout1 loop_logic
 
-* first integrator at trim code 24, loaded by the second and three adders with their comparators
+* trim code for beta1 = 1 at the corner, from the trim bench: 23 at ss_cold (1.08 V), 24 at tt
+* (1.2 V) and 25 at ff_hot (1.32 V), told apart by the supply
+.param code={vdd < 1.14 ? 23 : (vdd > 1.26 ? 25 : 24)}
+ec0 c0 0 vdd 0 {code - 2*floor(code/2)}
+ec1 c1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+ec2 c2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+ec3 c3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+ec4 c4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+ec5 c5 0 vdd 0 {floor(code/32)}
+
+* first integrator at the corner's trim code, loaded by the second and three adders with their comparators
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
 xbias vdd 0 vbn vbp bias
-xint1 vdd 0 vdda inp inn refp refn sa0 sa1 sa2 sb0 sb1 sb2 0 0 0 vdd vdd 0 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
+xint1 vdd 0 vdda inp inn refp refn sa0 sa1 sa2 sb0 sb1 sb2 c0 c1 c2 c3 c4 c5 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
 xint2 vdd 0 vdd u1p u1n 0 0 refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
 xadd0 vdd 0 refp refn p1e p1eb p2 p2b inp inn u1p u1n u2p u2n refp refn 0 0 0 0 0 0 y0p y0n adder
 xadd1 vdd 0 refp refn p1e p1eb p2 p2b inp inn u1p u1n u2p u2n refn refn 0 0 0 0 0 0 y1p y1n adder
