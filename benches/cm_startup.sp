@@ -14,7 +14,7 @@ integrator common-mode start-up from railed outputs
 .subckt frontend vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 u1p u1n u2p u2n
 xbias vdd 0 vbn vbp bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
-xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 0 0 0 c0 c1 c2 c3 c4 c5 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
+xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 c0 c1 c2 c3 c4 c5 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
 xi2 vdd 0 vdda2 u1p u1n 0 0 refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
 
 * adder inputs, 300 fF a side on u1 and u2 while tracking

@@ -7,6 +7,14 @@ schematic simulation of the block's own scratch testbench unless a signoff bench
 Sampling switch (bootswitch)
 ----------------------------
 
+Gate-bottom overstress at turn-off
+   The boot bench showed the gate of the bottom-plate follower 1.36 V above the bottom plate at
+   tt (1.41 V at ff_hot, 1.27 V at ss_cold), because the fast precharge switch (0.5u/0.13u) pulled
+   the bottom plate down before the gate had followed it. The precharge switch is now 0.15u/1u, and
+   that stress fell to 1.12, 1.06 and 1.18 V. The edges of p1 and p1b still couple 20 to 80 mV
+   above the supply into several gate-source voltages for under 0.2 ns (``bootswitch-stress`` in
+   ``signoff/pending``).
+
 Gate-drain overstress on a full-scale step
    With a fast bottom-plate switch (0.5u/0.13u) the boot capacitor's bottom plate fell faster than
    the output could follow when the switch turned on, and the sampling device saw 0.1 V more than
@@ -29,6 +37,38 @@ Gain too high with both gates on the summing node
    switched-capacitor refresh against vbp and the mean of refp and refn). The NMOS alone sets the
    differential gain, about 10 at every corner.
 
+Gate-refresh noise
+   Each NMOS gate was refreshed through 80 fF and each PMOS gate through its own 40 fF, so both
+   refreshes sampled differential kT/C that reaches the input one-for-one. The noise estimate
+   (``scileak.noise``) gave -75.9 dBFS in band at ff_hot without the PMOS term. ota1's level shift
+   is now 0.5 pF and its refresh capacitor 1 pF, with 0.6 um wide refresh switches so that 1 pF
+   still settles in phase 1 at ss_cold, and both OTAs have one PMOS gate node for the two sides,
+   so that refresh is common mode only. A 0.5 pF refresh gave -82.05 dBFS at ff_hot, without
+   margin. With 1 pF the estimate is -83.1 dBFS at ff_hot. The OTA gain rose from 7.9 to 8.8 to
+   9.8 to 10.9.
+
+Noise estimate read at the wrong node
+   The first noise estimate read .noise at the top plate, where a 3 to 4 nV/sqrt(Hz) plateau up to
+   10 GHz from switch resistance against wire capacitance alone gave -80 dBFS. That noise is not
+   sampled onto the integrator. The estimate now reads the charge on each Ci.
+
+ngspice .noise in the held phase
+   A ``save`` list suppresses the noise vectors, and ``write`` right after ``noise`` writes the
+   integrated plot, so the deck selects ``noise1`` and ``noise3`` itself. Below about 1 kHz the
+   held circuit leaks through its off switches and its loop opens (the density rises 25 times from
+   100 Hz to 1 kHz at ff_hot), so thermal noise is integrated from 1 kHz and flicker is read at
+   10 kHz and carried down as 1/f.
+
+OTA1 flicker noise (open)
+   The noise bench puts ota1's flicker noise at -70 dBFS in band (10 Hz to 8 kHz) at every corner,
+   mostly from the 3u/0.13u PMOS devices. The refresh takes its level from the bias block, not
+   from the OTA itself, so the OTA's offset and 1/f noise reach the input unreduced. With -79 dBFS
+   of quantization noise and -83 dBFS of thermal noise that is about 67 dB SNDR at -3 dBFS,
+   below the specification's 72 dB. The figure counts the whole summing-node capacitance and may
+   be up to 4 dB high. Larger devices are limited by the gain window, because a longer channel
+   raises the gain, and a refresh that auto-zeroes the inverter changes the architecture. It is
+   listed in ``signoff/pending`` (``ota1-flicker``).
+
 Second integrator's summing-node common mode
    With its two bottom plates shorted in phase 2, Cs2 left the summing-node common mode almost
    without a restoring path, and it crept by a factor of 0.93 a cycle. Cs2 is split in halves that
@@ -39,17 +79,16 @@ Refresh against the mean of both summing nodes
    one side to the other. That is positive feedback, and it latched integ2 from a split start. It
    was dropped.
 
-Operating point of the stability testbench
-   With the phase-1 switches off, the floating nodes settled where gate and junction leakage put
-   them (61 uA in one OTA). The phase-1 switches are now biased just past their settled levels, and
-   bench sources hold the PMOS gates at the level the common-mode feedback gives, so the AC
-   analysis starts from the phase-2 state.
-
-   The stability testbench builds each integrator in its phase-2 state from the same devices as
-   integ1 and integ2 rather than instantiating them, and behavioural sources in the testbench
-   stand in for the switched-capacitor refresh levels. A change to either integrator must
-   therefore be copied into it by hand. An AC analysis of the cells themselves needs a way to set
-   the floating nodes from a transient, which ngspice does not offer.
+Stability testbench on copies of the integrators
+   The first stability testbench rebuilt each integrator in its phase-2 state from copies of the
+   devices, with behavioural sources for the refresh levels and phase-1 switches biased just past
+   their settled levels. It reported 89.6 to 110.3 degrees, more phase than a single-stage loop
+   can have, and never showed the common-mode loop. It now clocks the real integ1 and integ2 for
+   12 cycles, holds phase 2, steps refp and injp, and fits a two-pole closed loop to each response
+   (``scileak.stepfit``). A response that shows one mode only gives a lower bound, printed with
+   ``pm*_is_bound = 1``. A 0.2 ns largest step took 4.3 CPU minutes against 1.3 and showed no
+   second mode either. At ff_hot the held nodes leak (0.15 mV over 600 ns on u2's common mode),
+   which broke the fit until the slope before the step was removed.
 
 Start-up testbench too slow
    The first version took 19 minutes a corner with a 1 ns step and ran its analysis twice. It
@@ -58,34 +97,49 @@ Start-up testbench too slow
 
 Railed common mode counted as settled
    The start-up measure compared each state with its own final value, so an output common mode
-   that ran to a rail looked settled. A final common mode outside 0.3 to 0.8 V now counts as never
-   settled.
+   that ran to a rail looked settled. A final common mode more than 30 mV from (refp + refn) / 2
+   now counts as never settled, the worst offset is printed (``cm1_offset_mv``, ``cm2_offset_mv``),
+   and the floating gate and refresh nodes start from the rails with the outputs.
 
 Trim sweep of the first integrator
-   beta1 was measured from the decay of u1 with x held at +VR/3 and the DAC at +1/3, so that no
-   charge enters, in a scratch testbench of integ1 and integ2 with clock phases from bench sources
-   and 300 fF load capacitors in place of the adders. That testbench is not committed. The model
-   bench will extract beta1 at each corner from its own runs (``model`` in ``signoff/pending``).
-   One code moves beta1 by about 0.0016.
+   The first sweep of beta1 against the code was a scratch testbench with clock phases from bench
+   sources and 300 fF loads in place of the adders. It is replaced by the trim bench
+   (``scileak.trim``), which clocks integ1 with integ2 and three adders from sources timed like
+   clkgen at the corner, holds u1 at +-0.24 VR and steps the code once a cycle, and fits beta1 by
+   least squares over u1 at the end of phase 2. Its figures are in the datasheet. With the
+   repaired OTA (gain about 10) the code for beta1 = 1 is 24.4 at tt, 22.9 at ss_cold and 24.6 at
+   ff_hot. The spread is more than one step, so every transistor testbench holds the code of its
+   corner (23, 24 or 25).
 
-   ========  =====================  =========================  ===========
-   corner    beta1 at 0, 32, 63     code for beta1 = 1         a1
-   ========  =====================  =========================  ===========
-   tt        0.960, 1.012, 1.060    24.4                       0.400
-   ss_cold   0.962, 1.014, 1.057    24.3                       0.404
-   ff_hot    0.960, 1.012, 1.060    24.8                       0.400
-   ========  =====================  =========================  ===========
+Fast mode after a step of u1
+   After a step of u1 the apparent beta1 is off by 0.003 to 0.008 and the error halves every
+   cycle. It is the gate refresh, which carries about 0.25% of a change of u1 into the next cycle.
+   With 3 cycles left out after each push the trim bench read step_max 0.0052 at tt (failing) and
+   a false swing difference of 0.0008. It leaves 8 cycles out, and the real-number model must
+   carry this pole or use the settled beta1.
 
-   Every transistor run holds code 24 (beta1 about 0.9994 at tt). beta2 is 0.935 and a2 0.600 at
-   tt. After a large step there is also a fast mode of about 0.2% of u1 that decays by half each
-   cycle, which comes from the gate refresh.
+Idle trim units held at refn
+   The repair that gave the deselected trim plates a DC path first held them at refn. Each idle
+   unit was then a fixed capacitor from the summing node to refn, up to 274 fF a side, which
+   slowed settling from 149.8 to 175.2 ns at tt (243.7 ns at ss_cold) and moved the code for
+   beta1 = 1 from 24.4 to 28.2. The idle plate is now shorted to its own top plate. It holds no
+   charge and samples no noise, and settling returned to 150.3 ns at tt with the code at 24.4.
 
-Kick at the start of phase 2 (open)
-   In the settle run at tt, u1 jumps by about 0.35 V differential in the first 12 ns of phase 2,
-   before the DAC selection arrives, and then settles to its final value within 150 ns. In that
-   run the jump went against the step that followed, in both directions. Its cause has not been
-   found. The gate refresh capacitor and the trim array, which both return charge at the start of
-   phase 2, are the first suspects. The settling row includes the jump.
+Trim bench too slow
+   The first trim bench gave each code its own push and hold, 138 cycles at about 5.3 s a cycle.
+   Stepping the code once a cycle while u1 is held, with a 20 ns largest step, brought it to about
+   7 CPU minutes a corner. A 2 ns largest step gave the same u1 within 4e-5 VR. An instant supply
+   step under ``uic`` stopped the first version with 'timestep too small', so the supply ramps
+   over 80 ns.
+
+Kick at the start of phase 2
+   u1 moves by about 0.4 V within 1 ns of the DAC edge, against the step that follows, and then
+   settles. It is the DAC step fed through Ci to the output before the OTA responds. Moving the
+   DAC edge in the settle bench moved the kick with it (at ff_hot with the DAC 15 ns into phase
+   2, u1 moved less than 20 mV before the edge and from -270 to -670 mV within 1 ns after it). The
+   settle bench now drives the DAC from the loop logic, whose selections arrive 0.14 to 0.30 ns
+   after p2. The summing nodes fall to 0.048 V at the lowest (tt), so no junction is forward
+   biased at any corner.
 
 Comparator
 ----------
@@ -119,6 +173,18 @@ Parameter named ln
 
 Clock generator (clkgen)
 ------------------------
+
+Slow delay ramps
+   req1 and req2 ramped for 12.8 to 14.9 ns through the 2.55 um series PMOS into four inverters,
+   and slow1n and slow2n for about 6 ns. That drew crowbar current, made the phase edges sensitive
+   to supply noise, and was where ngspice took its diverging steps in the whole runs. Each delay is
+   now a chain of short inverter stages (six at l = 1.8 um for the gap, two at l = 2 um for the
+   hold), so no edge inside clkgen is slower than 2.8 ns, at a cost of 28 devices. A Schmitt stage
+   after each ramp stopped the settle run with 'timestep too small' as it snapped (feedback 0.3 um)
+   or completed by chance (0.15 um), and a pull-up fed back onto the ramp stopped at the first
+   falling edge, so both were dropped. A gap chain at l = 1.6 um gave 6.5 ns of non-overlap at tt,
+   too little for ff_hot. The first stage of each hold chain swings about 0.36 V beyond the rails
+   when its fast input edge couples through, as the old slow stage did.
 
 Too little non-overlap
    The first delay devices (1 um and 0.5 um long) gave only 1.5 to 3.3 ns of non-overlap and 0.25 to
