@@ -9,7 +9,7 @@ XM4 vbn pg vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pmos gate reference
 XM5 vbp vbn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; copy of XM1
-XM6 vbp vbp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ota pmos density
+XM6 vbp vbp vdd vdd sg13_lv_pmos w=2.3u l=0.3u as=0.782p ad=0.782p ps=5.28u pd=5.28u  ; ota pmos density and length
 
 * start-up
 XM7 kick vbn vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; tens of nA

@@ -2,9 +2,9 @@
 
 * inverters
 XMnp outp gnp vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; 3 uA from vbn
-XMpp outp gp vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; density of bias replica
+XMpp outp gp vdd vdd sg13_lv_pmos w=6.9u l=0.3u as=2.346p ad=2.346p ps=14.48u pd=14.48u  ; replica density, long for dibl
 XMnn outn gnn vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMpn outn gp vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMpn outn gp vdd vdd sg13_lv_pmos w=6.9u l=0.3u as=2.346p ad=2.346p ps=14.48u pd=14.48u
 
 * level shift, nmos side
 XC1 gnp sump cap_cmim w=18.2u l=18.2u  ; 0.5 pF, its kT/C lands in band at the input

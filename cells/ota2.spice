@@ -2,9 +2,9 @@
 
 * inverters
 XMnp outp gnp vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; 1.5 uA from vbn
-XMpp outp gp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; density of bias replica
+XMpp outp gp vdd vdd sg13_lv_pmos w=2.6u l=0.3u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; 0.75 of replica density, centres cm
 XMnn outn gnn vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XMpn outn gp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpn outn gp vdd vdd sg13_lv_pmos w=2.6u l=0.3u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * level shift, nmos side
 XC1 gnp sump cap_cmim w=7.3u l=7.3u  ; 80 fF, over ten gate loads, its kT/C is shaped by integ1
