@@ -39,9 +39,9 @@ bck ck 0 v='v(free) * u({thold} - time)'
 rck ck clk 200
 
 
-* trim code for beta1 = 1 at the corner, from the trim bench: 23 at ss_cold (1.08 V), 24 at tt
-* (1.2 V) and 25 at ff_hot (1.32 V), told apart by the supply
-.param code={vdd < 1.14 ? 23 : (vdd > 1.26 ? 25 : 24)}
+* trim code for beta1 = 1 at the corner, from the trim bench: 14 at ss_cold (1.08 V), 15 at tt
+* (1.2 V) and 16 at ff_hot (1.32 V), told apart by the supply
+.param code={vdd < 1.14 ? 14 : (vdd > 1.26 ? 16 : 15)}
 ec0 c0 0 vdd 0 {code - 2*floor(code/2)}
 ec1 c1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
 ec2 c2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}

@@ -47,9 +47,9 @@ crs rst_n 0 1p
 * the loop logic gates the dac selections with p2, as in the modulator
 xlogic vdd 0 p1 rst_n p2 q q q sa0 sa1 sa2 sb0 sb1 sb2 dout0 dout1 loop_logic
 
-* trim code for beta1 = 1 at the corner, from the trim bench: 23 at ss_cold (1.08 V), 24 at tt
-* (1.2 V) and 25 at ff_hot (1.32 V), told apart by the supply
-.param code={vdd < 1.14 ? 23 : (vdd > 1.26 ? 25 : 24)}
+* trim code for beta1 = 1 at the corner, from the trim bench: 14 at ss_cold (1.08 V), 15 at tt
+* (1.2 V) and 16 at ff_hot (1.32 V), told apart by the supply
+.param code={vdd < 1.14 ? 14 : (vdd > 1.26 ? 16 : 15)}
 ec0 c0 0 vdd 0 {code - 2*floor(code/2)}
 ec1 c1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
 ec2 c2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}

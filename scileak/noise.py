@@ -13,7 +13,7 @@ CLOCK = 1.024e6
 OSR = 64
 REFERENCE = 0.6
 A1 = 0.4
-TRIM_CODE = 24
+TRIM_CODE = 15
 # the held-phase spectrum is integrated over this range, wide of the closed-loop bandwidth
 LOWEST = 1e3
 HIGHEST = 10e9
