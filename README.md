@@ -83,7 +83,9 @@ with the packages in `requirements.txt`.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, synthesises the loop logic and runs the whole modulator at tt, printing the sinc2 mean and the supply current |
-| `make test` | the product code's tests (Python, RTL, gate-level), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the product code's tests (Python, RTL, gate-level), then `signoff run` on every configuration in `signoff/` except the crossings, then prints `signoff/pending` |
+| `make trim-mismatch` | the trim bench over 20 mismatch seeds at tt and the spread of its figures (about 150 CPU minutes, not in CI) |
+| `make crossings` | each block's shortest bench at the corners where the specification's ranges cross (`signoff/crossings.toml`), written to `doc/crossings.rst` (not in CI) |
 
 ## Layout of the repository
 
@@ -92,7 +94,7 @@ with the packages in `requirements.txt`.
 | `cells/` | one hand-written SPICE subcircuit a block; `modulator.spice` wires them |
 | `benches/` | ngspice testbenches read by signoff |
 | `rtl/` | loop logic in SystemVerilog, its Yosys script and the SPICE writer for the synthesised netlist |
-| `scileak/` | measurements that the benches run after ngspice (sinc2 mean, settling, phase timing) |
+| `scileak/` | measurements that the benches run after ngspice (sinc2 mean, settling and phase timing, trim fit, step-response fit, noise estimate, crossings table) |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design notes |
