@@ -38,54 +38,69 @@ dn0 to dn2      input      dither, n side; low in every run of this release
 dout0, dout1    output     output code 0 to 3 for -1, -1/3, +1/3, +1, registered on phase 1
 ==============  =========  ====================================================================
 
-The trim code for beta1 = 1 lies near 24 at every corner (doc/design_notes.rst). Every
-whole-circuit run holds code 24.
+The trim code for beta1 = 1 is 14 at ss_cold, 15 at tt and 16 at ff_hot (trim bench). Every
+transistor run holds the code of its corner.
 
 Characteristics
 ---------------
 
-=======================================  ===========  ===========  ===========  ==========
-characteristic (schematic)               tt           ss_cold      ff_hot       limit
-=======================================  ===========  ===========  ===========  ==========
-first integrator settling, 0.1% (ns)     149.8        210.5        119.0        400
-comparator offset, mean +- 3 sigma (mV)  -11.6, 11.2                            +-40
-OTA1 phase margin (deg)                  103.9        89.6         106.4        60
-OTA2 phase margin (deg)                  104.1        110.3        105.9        60
-CMFB start-up, integ1 (cycles)           20           28           20           32
-CMFB start-up, integ2 (cycles)           23           22           23           32
-bias start-up (us)                       4.87         4.87         4.90         20
-OTA1 current (uA)                        5.2          3.7          7.6
-OTA2 current (uA)                        2.3          2.3          3.0
-bias current (uA)                        2.05         1.27         3.27
-phase 2 width (ns)                       500.2        496.7        502.1        420 min
-non-overlap (ns)                         7.5          10.9         5.7          5 to 15
-=======================================  ===========  ===========  ===========  ==========
+=====================================================================  =====================  =================  =============================  =============
+characteristic (schematic)                                             tt                     ss_cold            ff_hot                         limit
+=====================================================================  =====================  =================  =============================  =============
+integ1_settling (ns)                                                   154.6                  193.5              116.9                          at most 400
+comparator_offset, mean +- 3 sigma (mV, 20 seeds)                      -6.6 to 9.3                                                              within +-40
+ota1_phase_margin (deg)                                                84.2 (bound)           81.0               82.8 (bound)                   at least 60
+ota2_phase_margin (deg)                                                82.8                   83.7               83.2 (bound)                   at least 60
+cmfb1_startup (cycles)                                                 18                     19                 18                             at most 32
+cmfb2_startup (cycles)                                                 22                     23                 22                             at most 32
+bias_startup (us)                                                      4.87                   4.87               4.90                           at most 20
+trim_step                                                              0.0020                 0.0020             0.0021                         at most 0.004
+common-mode margin, integ1 / integ2 (deg)                              80.2 (bound) / 79.3    77.2 / 77.6        78.7 (bound) / 78.3 (bound)
+OTA gain, ota1 / ota2                                                  14.7 / 13.0            17.2 / 15.0        13.1 / 11.9                    6 to 18
+final common mode from (refp + refn)/2, worst, integ1 / integ2 (mV)    6.8 / 6.5              7.8 / 13.6         19.6 / 28.6                    at most 30
+OTA1 / OTA2 current (uA)                                               5.1 / 2.0              3.8 / 2.1          7.2 / 2.5
+phase 2 width (ns)                                                     499.8                  498.1              500.3                          at least 420
+non-overlap, shortest (ns)                                             7.96                   9.71               7.41                           5 to 15
+early-phase lead, shortest (ns)                                        2.69                   3.35               2.42
+slowest clkgen edge, 10-90% (ns)                                       2.61                   2.82               2.70
+lowest summing-node level (V)                                          0.046                  0.051              0.046
+beta1 at code 0 / 63                                                   0.9726 / 1.0832        0.9750 / 1.0866    0.9714 / 1.0821
+trim code for beta1 = 1                                                15.50                  14.01              16.18
+a1                                                                     0.430                  0.433              0.429
+beta1 at 0.06 and 0.36 VR of u1, difference                            0.00015                0.00017            0.00012
+in-band thermal noise, estimate (dBFS)                                 -85.0                  -85.8              -83.0                          -82 at ff_hot
+ota1 flicker noise in band, estimate (dBFS)                            -75.5                  -75.8              -75.1
+largest gate-source or gate-drain voltage, bootswitch (V)                 1.268                  1.128              1.395                          at most vdd
+=====================================================================  =====================  =================  =============================  =============
 
-The figures come from ``signoff run signoff/scileak.toml`` (benches settle, offset, stability,
-cm_startup and bias_startup). The offset is taken over 20 mismatch seeds at tt.
+The figures come from ``.ci/run`` (``signoff run signoff/scileak.toml``) on a clean clone of
+the release, except the noise estimate and the boot bench, which were made by ``signoff sim
+signoff/scileak.toml noise boot`` at each corner on the same circuit. The offset is taken over 20
+mismatch seeds at tt. All are schematic simulations with the kit's wire-load estimates. No block
+is drawn yet, so no figure comes from an extracted layout.
 
-The whole-modulator runs (bench dc, 192 cycles, code 24) gave:
+The noise is an estimate from .noise of the integrators held in phase 2 and from kT/C of every
+sampled capacitor, each referred to the input (``scileak.noise``). It is not a simulation of the
+clocked circuit. The thermal part meets the budget of -82 dBFS at ff_hot, but ota1's flicker
+noise leaves about 70 dB SNDR at -3 dBFS, below the specification's 72 dB (``ota1-flicker`` in
+``signoff/pending``).
 
-=========================  ==============  ======================  ==================
-run                        sinc2 mean      error (% FS)            supply current
-=========================  ==============  ======================  ==================
-tt, 0.25 FS                0.250000 FS     0.0000                  10.27 uA
-tt, -0.6 FS                -0.599935 FS    0.0065                  10.24 uA
-tt, 0 FS                   0.000000 FS     0.0000                  10.24 uA
-tt, +0.6 FS                0.599935 FS     0.0065                  10.22 uA
-ss_cold, 0.25 FS           0.249837 FS     0.0163                  7.53 uA
-ff_hot, 0.25 FS            0.249674 FS     0.0326                  15.29 uA
-=========================  ==============  ======================  ==================
+The whole-modulator runs (bench dc, 192 cycles) gave:
 
-The sinc2 mean is taken over the last 128 of the 192 codes, and the supply current is the average
-from vdd over the same cycles. These runs were made by ``signoff sim signoff/scileak.toml dc`` at
-each corner and input. The dc limit is 1% of full scale at every corner, and the supply current
-limit is 60 uA at tt.
+======================  ===========  ============  ==============  ===============  ===============
+run                     sinc2 mean   error (% FS)  supply (uA)     refp (uA)        refn (uA)
+======================  ===========  ============  ==============  ===============  ===============
+tt, 0.25 FS             0.250000     0.0000        10.62           0.57             -0.63
+tt, -0.6 FS             -0.599935    0.0065        10.52           0.48             -0.54
+tt, 0 FS                0.000000     0.0000        10.52           0.59             -0.65
+tt, +0.6 FS             0.600098     0.0098        10.51           0.48             -0.54
+ss_cold, 0.25 FS        0.250000     0.0000        7.90            0.64             -0.67
+ff_hot, 0.25 FS         0.250000     0.0000        15.08           0.50             -0.59
+======================  ===========  ============  ==============  ===============  ===============
 
-Figures come from schematic simulation with the kit's wire-load estimates. No block is drawn yet,
-so no figure comes from an extracted layout. The noise of the switched-capacitor circuit has not
-been estimated yet. The model rows (SNDR, pole error, dynamic range, agreement) wait for the
-real-number model.
+The sinc2 mean is taken over the last 128 of the 192 codes, and the currents are averages over
+the same cycles (a negative reference current flows into the board's source). The dc limit is 1%
+of full scale at every corner, and the supply current limit is 60 uA at tt.
 
 Plots
 -----
@@ -94,6 +109,6 @@ Plots
 
 .. image:: dc.png
 
-Both plots are generated by ``python3 -m scileak.plots``. The settling plot comes from the settle
-run at tt of ``signoff run``, and the dc plot from the six dc runs above (schematic). The dc plot
-shows the sinc2 output at every cycle from the first full window on.
+Both plots are generated by ``python3 -m scileak.plots`` from the runs of ``.ci/run`` named
+above (schematic). The dc plot shows the sinc2 output at every cycle from the first full window
+on.

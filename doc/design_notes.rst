@@ -44,8 +44,8 @@ Gate-refresh noise
    is now 0.5 pF and its refresh capacitor 1 pF, with 0.6 um wide refresh switches so that 1 pF
    still settles in phase 1 at ss_cold, and both OTAs have one PMOS gate node for the two sides,
    so that refresh is common mode only. A 0.5 pF refresh gave -82.05 dBFS at ff_hot, without
-   margin. With 1 pF the estimate is -83.1 dBFS at ff_hot. The OTA gain rose from 7.9 to 8.8 to
-   9.8 to 10.9.
+   margin. With 1 pF the estimate was -83.1 dBFS at ff_hot, and the OTA gain rose from 7.9 to 8.8
+   to 9.8 to 10.9.
 
 Noise estimate read at the wrong node
    The first noise estimate read .noise at the top plate, where a 3 to 4 nV/sqrt(Hz) plateau up to
@@ -60,14 +60,37 @@ ngspice .noise in the held phase
    10 kHz and carried down as 1/f.
 
 OTA1 flicker noise (open)
-   The noise bench puts ota1's flicker noise at -70 dBFS in band (10 Hz to 8 kHz) at every corner,
-   mostly from the 3u/0.13u PMOS devices. The refresh takes its level from the bias block, not
-   from the OTA itself, so the OTA's offset and 1/f noise reach the input unreduced. With -79 dBFS
-   of quantization noise and -83 dBFS of thermal noise that is about 67 dB SNDR at -3 dBFS,
-   below the specification's 72 dB. The figure counts the whole summing-node capacitance and may
-   be up to 4 dB high. Larger devices are limited by the gain window, because a longer channel
-   raises the gain, and a refresh that auto-zeroes the inverter changes the architecture. It is
-   listed in ``signoff/pending`` (``ota1-flicker``).
+   The noise bench put ota1's flicker noise at -70 dBFS in band (10 Hz to 8 kHz) at every corner,
+   mostly from the 3u/0.13u PMOS loads. The refresh takes its level from the bias block, not from
+   the OTA itself, so the OTA's offset and 1/f noise reach the input unreduced. The 0.3 um loads
+   of the next entry brought it to -75.1 to -75.8 dBFS, which with -79 dBFS of quantization noise
+   and -83 to -86 dBFS of thermal noise is about 70 dB SNDR at -3 dBFS, below the specification's
+   72 dB. The figure counts the whole summing-node capacitance and may be up to 4 dB high. Larger
+   devices are limited by the gain window, because a longer channel raises the gain, and a
+   refresh that auto-zeroes the inverter changes the architecture. It is listed in
+   ``signoff/pending`` (``ota1-flicker``).
+
+Output common mode off its level
+   With the start-up criterion tightened to 30 mV, the final output common mode missed it: 30 mV
+   for integ1 and 66 mV for integ2 at ff_hot, both high, and 13 and 31 mV at tt. The PMOS loads
+   (l = 0.13 um) see a source-drain voltage of vdd - 0.6 V, 0.2 V more than their diode replica in
+   the bias block at ff_hot, and their drain-induced barrier lowering adds current that the
+   common-mode feedback can only remove by moving the output. Attempts, from a one-copy start-up
+   run (final common mode error of integ1 and integ2):
+
+   ===========================================  =============================================
+   attempt                                      result
+   ===========================================  =============================================
+   loads and replica at l = 0.3 um, same        15.4 and 34.8 mV at ff_hot, 3.6 and 18.3 mV at
+   density                                      tt, 7.9 and 2.9 mV at ss_cold
+   and ota2's loads at 0.84 of the density      27.3 mV for integ2 at ff_hot, 9.0 mV at ss_cold
+   and ota2's loads at 0.75 of the density      22.6 mV for integ2 at ff_hot, 13.0 mV at ss_cold
+   ===========================================  =============================================
+
+   The last is kept. The longer loads raised the OTA gain to 14.7 (ota1) and 13.0 (ota2) at tt
+   and 17.2 and 15.0 at ss_cold, inside the window of 6 to 18 but near its top. That moved the
+   trim code for beta1 = 1 to 15.5 at tt, 14.0 at ss_cold and 16.2 at ff_hot, and lowered the
+   flicker noise.
 
 Second integrator's summing-node common mode
    With its two bottom plates shorted in phase 2, Cs2 left the summing-node common mode almost
@@ -107,9 +130,9 @@ Trim sweep of the first integrator
    (``scileak.trim``), which clocks integ1 with integ2 and three adders from sources timed like
    clkgen at the corner, holds u1 at +-0.24 VR and steps the code once a cycle, and fits beta1 by
    least squares over u1 at the end of phase 2. Its figures are in the datasheet. With the
-   repaired OTA (gain about 10) the code for beta1 = 1 is 24.4 at tt, 22.9 at ss_cold and 24.6 at
+   repaired OTA (gain about 14) the code for beta1 = 1 is 15.5 at tt, 14.0 at ss_cold and 16.2 at
    ff_hot. The spread is more than one step, so every transistor testbench holds the code of its
-   corner (23, 24 or 25).
+   corner (14, 15 or 16), chosen in the deck from the corner's supply.
 
 Fast mode after a step of u1
    After a step of u1 the apparent beta1 is off by 0.003 to 0.008 and the error halves every
@@ -197,7 +220,9 @@ Loop logic
 
 Too many transistors
    The first RTL mapped to 328 transistors. A decoded pointer with one multiplexer per unit brought
-   it to 290, of which the four flip-flops with asynchronous reset take 128.
+   it to 290, of which the four flip-flops with asynchronous reset take 128. That decode gave the
+   unused pointer state 3 two units at once. Decoding state 3 as pointer 1 costs 18 transistors
+   (308).
 
 Undriven outputs in synthesis
    Yosys's ``check`` reported undriven outputs until the Liberty file was read with
@@ -264,5 +289,31 @@ Time step too small at clock edges
    p1e and p1 at every corner (10.3 to 11.8 ns at ff_hot, 12.1 to 12.7 ns at tt and 15.9 to
    17.3 ns at ss_cold) and must follow any change to clkgen's delays. It costs about 200 time
    points a cycle. Looser tolerances made the stops worse (reltol 1e-3 stopped at cycle 10, at
-   the falling edge). The cure is in the bench, not the circuit. A sharper edge in clkgen would
-   remove the slow ramp where the trap starts, and is the repair to make in clkgen itself.
+   the falling edge). The cure is in the bench, not the circuit.
+
+Time step too small with the sharp clock generator
+   With the slow ramps gone from clkgen (every internal edge under 2.8 ns) the limiter was dropped
+   from the dc bench. Every whole run stopped again, at the moments when p1e and p1 rise and clock
+   the flip-flops or while clk itself falls. The limiter now has a second window, from 0.3 ns
+   before to 3.3 ns after each falling clk edge. The cure stays in the bench. Its windows cover
+   13.5 ns of each cycle with steps of at most about 0.16 ns, and a whole run now takes about 70
+   CPU minutes (README).
+
+   ==============================================  =============================================
+   attempt (repaired circuit, 192 cycles)          result
+   ==============================================  =============================================
+   no limiter, trtol=20, six runs                  stopped at cycle 14 (ff_hot, 10.8 ns after the
+                                                   rising edge), 39 (ss_cold, 13.8 ns), 51 (tt at
+                                                   +0.6 FS, 11.4 ns), 26 and 57 (tt at -0.6 and
+                                                   0 FS, 0.6 ns into the falling edge)
+   no limiter, default trtol, tt at 0.25 FS        stopped at cycle 49, 34.7 ns after the rising
+                                                   edge
+   limiter at both edges, default trtol, six runs  all six completed in ``.ci/run``, 69 to 71 CPU
+                                                   minutes and 722 to 732 time points a cycle
+   ==============================================  =============================================
+
+   trtol=20 cut the time points a cycle from 600 to 469 in a whole run on the first circuit with
+   the limiter, but its codes left those of the run before it at cycle 3 (the sinc2 mean was the
+   same). The comparator inputs at the decisions are not recorded, so it is not known whether
+   that decision was near its threshold. trtol=20 is not used, since the stops above show that
+   longer steps are the hazard.

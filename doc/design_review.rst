@@ -126,3 +126,127 @@ Cases from the second reading
        which includes 3-sigma comparator offsets of opposite signs, with the offset sigma measured
        at that corner.
      - Not built yet (``sndr`` and ``model-mismatch-draws`` in pending).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then reviewed block by block from its netlists, with the settle, stability
+and offset benches rerun at ss_cold and ff_hot and the whole-modulator run made from a clean clone.
+Each row gives the failing case, its severity, the fix, and the bench or test that covers it with
+its figure on the repaired schematic (tt, ss_cold, ff_hot unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each side refreshed its NMOS gate through 80 fF and its PMOS gate through its own 40 fF.
+       Both sample differential kT/C that reaches the input one-for-one: the noise estimate gave
+       -77.8, -78.1 and -75.9 dBFS in band (without the PMOS term), against at most -82 dBFS at
+       ff_hot.
+     - serious
+     - ota1's level shift is 0.5 pF and its refresh capacitor 1 pF, with wider refresh switches.
+       Both OTAs have one PMOS gate node for the two sides, so its refresh is common mode only.
+     - noise bench (``scileak.noise``, an estimate from .noise of the held phase and kT/C):
+       -85.0, -85.8 and -83.0 dBFS in band.
+   * - 2
+     - trim6's sampling, short and code switches, integ2's sampling switches and the CMFB sense
+       switches passed u1 or u2 through a lone NMOS. At ss_cold a 1u/0.5u NMOS measured 30.7 kOhm
+       at 0.6 V, 452 kOhm at 0.7 V and 21.7 MOhm at 0.8 V (scratch DC sweep).
+     - serious
+     - Complementary switches of long devices (at most 29.5 kOhm from 0.3 to 0.9 V at ss_cold),
+       with the inverted code bits made inside trim6.
+     - trim bench: beta1 at 0.06 and 0.36 VR of u1 differ by 0.00015, 0.00017 and 0.00012 (at most 0.0005 at
+       ss_cold); integ2 misses 2.9e-7, 1.6e-7 and 1.2e-6 of a full-swing sample.
+   * - 3
+     - The stability bench rebuilt the integrators with behavioural sources for the common-mode
+       feedback. Its margins of 89.6 to 110.3 degrees showed more phase than a single-stage loop
+       has, and the common-mode loop was never shown.
+     - serious
+     - The bench clocks the real integ1 and integ2, holds phase 2, steps refp and injp, and fits a
+       two-pole closed loop to each response (a lower bound where only one mode shows).
+     - ``ota1_phase_margin`` 84.2 (bound), 81.0 and 82.8 (bound) and ``ota2_phase_margin`` 82.8,
+       83.7 and 83.2 (bound) degrees, common mode 77.2 to 80.2 degrees.
+   * - 4
+     - No bench drove the bootstrapped switch at the ends of the input range.
+     - costs margin
+     - A boot bench at 0.3 and 0.9 V. It found the bottom-plate follower's gate 1.36 V above its
+       source at tt (1.41 V at ff_hot, 1.27 V at ss_cold) as the fast precharge pulled the bottom
+       plate down first. The precharge switch is now 0.15u/1u.
+     - boot bench: that stress is 1.12, 1.06 and 1.18 V. Clock-edge feedthrough still puts other
+       gate-source voltages at 1.27, 1.13 and 1.40 V for under 0.2 ns, above the supply
+       (``bootswitch-stress`` in ``signoff/pending``). Tracking error at the end of phase 1 is
+       below 1 uV.
+   * - 5
+     - The dc post accepted any run with at least 128 codes, so a run stopped early was scored.
+     - costs margin
+     - The dc post fails unless the run gave all 192 codes.
+     - ``tests/test_measure.py`` with runs of 100, 150, 191 and 193 codes.
+   * - 6
+     - The settling test gave both windows the same time constant, so it could not catch a post
+       that picks the first window.
+     - minor
+     - Windows of 10 and 30 ns time constants, in both orders.
+     - ``test_settle_post_takes_the_slower_window`` (30 ln(1000) ns in both orders).
+   * - 7
+     - The offset bench clocked the adder and comparator from bench pulses that switch together,
+       and every bisection step started from the same latch state.
+     - minor
+     - The clock generator clocks them, and a second bisection follows a prior decision of the
+       opposite sign. The offset is the mean of the two trip points and the hysteresis their
+       difference.
+     - ``comparator_offset`` -6.6 to 9.3 mV (20 seeds at tt), hysteresis -0.13 to 0.012 mV.
+   * - 8
+     - cm_startup counted any final common mode from 0.3 to 0.8 V as settled, and only the outputs
+       started at the rails.
+     - minor
+     - A final common mode more than 30 mV from (refp + refn) / 2 counts as never settled, and the
+       floating gate and refresh nodes start from the rails as well. The new criterion failed at
+       first (66 mV for integ2 at ff_hot), from the PMOS loads' drain-induced barrier lowering at
+       a drain 0.2 V wider than their bias replica's. The loads and the replica are now 0.3 um
+       long, and ota2's loads are 0.75 of the replica's density.
+     - ``cmfb1_startup`` 18, 19 and 18 and ``cmfb2_startup`` 22, 23 and 22 cycles, worst final
+       common mode
+       28.6 mV from its level (integ2 at ff_hot, 1.4 mV inside the criterion).
+   * - 9
+     - u1 kicked by about 0.35 V at the start of phase 2, cause unknown.
+     - note
+     - It is the DAC step fed through Ci before the OTA responds (doc/design_notes.rst). The
+       settle bench drives the DAC from the loop logic itself.
+     - settle bench: lowest summing-node level 0.046, 0.051 and 0.046 V, so no junction is
+       forward biased.
+   * - 10
+     - req1 and req2 in clkgen ramped for 12.8 to 14.9 ns through the long series PMOS into
+       minimum inverters.
+     - costs margin
+     - Each delay is a chain of short inverter stages. The whole runs then stopped at other clock
+       events, so the dc bench's step limiter gained a window at the falling clk edge.
+     - settle bench: slowest internal edge 2.61, 2.82 and 2.70 ns, non-overlap 7.96, 9.71 and
+       7.41 ns, p2 width 499.8, 498.1 and 500.3 ns. All six whole runs complete.
+   * - 11
+     - The deselected trim plates and the adders' dither nodes had no DC path.
+     - costs margin
+     - A deselected trim plate is shorted to its own top plate. The dither nodes are reset to refn
+       in phase 2.
+     - trim bench: beta1 at code 24 reached from below and above differs by 8.4e-6, 1.3e-5 and 9.6e-6. The dither
+       reset has no check of its own, because every run holds the dither low.
+   * - 12
+     - The SPICE writer trusted the synthesised port order, DWA pointer state 3 selected two units,
+       and the reference currents were not printed.
+     - minor
+     - ``rtl/write_spice.py --ports`` fails on another order, state 3 decodes as pointer 1, and
+       the dc bench prints ``irefp_ua`` and ``irefn_ua``.
+     - ``tests/test_write_spice.py``, the RTL testbench (state 3 forced), the dc runs
+       (0.57 uA from refp and 0.63 uA into refn at tt).
+   * - 13
+     - ota1's flicker noise, found by the new noise bench, is -75.5, -75.8 and -75.1 dBFS in
+       band, which with the thermal and quantization noise leaves about 70 dB SNDR at -3 dBFS.
+     - serious
+     - Open. The 0.3 um loads of row 8 lowered it from -70 dBFS. More gate area is limited by
+       the gain window, and a refresh that auto-zeroes the inverter changes the architecture.
+     - noise bench, ``flicker1_dbfs`` (``ota1-flicker`` in ``signoff/pending``).

@@ -36,7 +36,7 @@ class CrossingError(Exception):
 def read_figures(folder):
     """Last value printed as 'name = number' in a run's logs; unparsable values are left out."""
     figures = {}
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
     if not logs:
         raise CrossingError(f"no log in {folder}")
     for log in logs:

@@ -25,7 +25,8 @@ def make_runs(tmp_path, text_for):
         for corner in crossings.CORNERS:
             folder = runs / "spec" / bench / corner
             folder.mkdir(parents=True)
-            (folder / "run.log").write_text(text_for(bench, corner))
+            log = "command.log" if bench == "trim" else "run.log"
+            (folder / log).write_text(text_for(bench, corner))
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     return runs, limits
@@ -90,10 +91,13 @@ def test_missing_run_and_garbled_figure_fail(tmp_path):
 
     runs, limits = make_runs(tmp_path, values)
     (runs / "spec" / "boot" / "sf" / "run.log").unlink()
+    (runs / "spec" / "trim" / "fs" / "command.log").write_text("step_max = 0.002\n")
     output = tmp_path / "crossings.rst"
     assert crossings.main([str(runs), str(output), "--limits", str(limits)]) == 1
     rows, missing = crossings.tabulate(runs, crossings.read_limits(limits))
     assert cell(rows, "settle", "settle_ns", "fs") == "no result"
     assert cell(rows, "settle", "p2_width_ns", "fs") == "no result"
     assert cell(rows, "boot", "stress_max", "sf") == "no result"
-    assert missing == 5
+    assert cell(rows, "trim", "step_max", "fs") == "0.002"
+    assert cell(rows, "trim", "code_unity", "fs") == "no result"
+    assert missing == 6

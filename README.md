@@ -27,50 +27,63 @@ rotated by data-weighted averaging.
 ## Results
 
 Every figure below comes from schematic simulation (the kit's wire-load estimates, no extracted
-layout). The dc rows were made by `signoff sim signoff/scileak.toml dc` at each corner and input,
-and the other transistor rows by `signoff run signoff/scileak.toml` on the same circuit. The
-transistor rows were run on the whole circuit or the named block at each corner. The model rows wait for the real-number model
-and stand in `signoff/pending`.
+layout), made by `.ci/run` (`signoff run signoff/scileak.toml`) on a clean clone of this release.
+The noise estimate and the boot bench were made by `signoff sim signoff/scileak.toml noise boot`
+at each corner on the same circuit. The model rows wait for the real-number model and stand in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| dc_mean_error (% FS, 0.25 FS input) | at most 1 | 0.0000 | 0.0163 | 0.0326 | dc, whole modulator |
-| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065, 0.0000, 0.0065 | | | dc, whole modulator |
-| supply_current (uA) | at most 60 | 10.27 | 7.53 (row is tt only) | 15.29 (row is tt only) | dc, whole modulator, 0.25 FS |
-| integ1_settling (ns) | at most 400 | 149.8 | 210.5 | 119.0 | settle, integ1 with integ2, adders and comparators |
-| comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -11.6 to 11.2 | | | offset, comparator with its adder |
-| ota1_phase_margin (deg) | at least 60 | 103.9 | 89.6 | 106.4 | stability |
-| ota2_phase_margin (deg) | at least 60 | 104.1 | 110.3 | 105.9 | stability |
-| cmfb1_startup (cycles) | at most 32 | 20 | 28 | 20 | cm_startup |
-| cmfb2_startup (cycles) | at most 32 | 23 | 22 | 23 | cm_startup |
+| dc_mean_error (% FS, 0.25 FS input) | at most 1 | 0.0000 | 0.0000 | 0.0000 | dc, whole modulator |
+| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065, 0.0000, 0.0098 |  |  | dc, whole modulator |
+| supply_current (uA) | at most 60 | 10.62 | 7.90 (row is tt only) | 15.08 (row is tt only) | dc, whole modulator, 0.25 FS |
+| integ1_settling (ns) | at most 400 | 154.6 | 193.5 | 116.9 | settle, integ1 with integ2, adders, comparators and the loop logic |
+| comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -6.6 to 9.3 |  |  | offset, comparator with its adder, clocked by clkgen |
+| ota1_phase_margin (deg) | at least 60 | 84.2 (bound) | 81.0 | 82.8 (bound) | stability, real integ1 held in phase 2 |
+| ota2_phase_margin (deg) | at least 60 | 82.8 | 83.7 | 83.2 (bound) | stability, real integ2 held in phase 2 |
+| cmfb1_startup (cycles) | at most 32 | 18 | 19 | 18 | cm_startup |
+| cmfb2_startup (cycles) | at most 32 | 22 | 23 | 22 | cm_startup |
 | bias_startup (us) | at most 20 | 4.87 | 4.87 | 4.90 | bias_startup, 5 us supply ramp |
-| trim_step | at most 0.004 | not built | | | trim (pending) |
-| sndr, pole_error_from_0, pole_error_from_63, model_agreement | | not built | | | model (pending) |
+| trim_step | at most 0.004 | 0.0020 | 0.0020 | 0.0021 | trim, integ1 with its loads |
 
 Other figures printed by the same runs:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| OTA1 current (uA) | 5.2 | 3.7 | 7.6 | cm_startup |
-| OTA2 current (uA) | 2.3 | 2.3 | 3.0 | cm_startup |
-| bias current (uA) | 2.05 | 1.27 | 3.27 | bias_startup |
-| phase 2 width (ns) | 500.2 | 496.7 | 502.1 | settle, clk at 48% duty |
-| non-overlap (ns) | 7.5 to 7.6 | 10.9 to 11.2 | 5.7 | settle |
-| trim code for beta1 = 1 | 24.4 | 24.3 | 24.8 | scratch trim sweep (doc/design_notes.rst) |
+| common-mode margin, integ1 / integ2 (deg) | 80.2 (bound) / 79.3 | 77.2 / 77.6 | 78.7 (bound) / 78.3 (bound) | stability |
+| OTA gain, ota1 / ota2 | 14.7 / 13.0 | 17.2 / 15.0 | 13.1 / 11.9 | stability |
+| final common mode from (refp + refn)/2, worst, integ1 / integ2 (mV) | 6.8 / 6.5 | 7.8 / 13.6 | 19.6 / 28.6 | cm_startup |
+| OTA1 / OTA2 current (uA) | 5.1 / 2.0 | 3.8 / 2.1 | 7.2 / 2.5 | cm_startup |
+| phase 2 width (ns) | 499.8 | 498.1 | 500.3 | settle, clk at 48% duty |
+| non-overlap, shortest (ns) | 7.96 | 9.71 | 7.41 | settle |
+| early-phase lead, shortest (ns) | 2.69 | 3.35 | 2.42 | settle |
+| slowest clkgen edge, 10-90% (ns) | 2.61 | 2.82 | 2.70 | settle |
+| lowest summing-node level (V) | 0.046 | 0.051 | 0.046 | settle |
+| beta1 at code 0 / 63 | 0.9726 / 1.0832 | 0.9750 / 1.0866 | 0.9714 / 1.0821 | trim |
+| trim code for beta1 = 1 | 15.50 | 14.01 | 16.18 | trim |
+| a1 | 0.430 | 0.433 | 0.429 | trim |
+| beta1 at 0.06 and 0.36 VR of u1, difference | 0.00015 | 0.00017 | 0.00012 | trim |
+| in-band thermal noise, estimate (dBFS) | -85.0 | -85.8 | -83.0 | noise (signoff sim) |
+| ota1 flicker noise in band, estimate (dBFS) | -75.5 | -75.8 | -75.1 | noise (signoff sim) |
+| largest gate-source or gate-drain voltage, bootswitch (V) | 1.268 | 1.128 | 1.395 | boot (signoff sim) |
+| refp / refn current (uA) | 0.57 / -0.63 | 0.64 / -0.67 | 0.50 / -0.59 | dc, 0.25 FS |
 
-The whole-modulator run has 648 MOSFETs (290 of them in the loop logic) and about 220 MIM
-capacitors. The dc bench forces short time steps while p1e and p1 rise, because without them
-ngspice stopped most whole runs with 'timestep too small' (doc/design_notes.rst). Its CPU time is
-recorded below as a benchmark, not a test (time points counted over the run's 193 clock
-periods, supply ramp included). The plan allows about 500 devices, 300 time points a
-cycle and 15 CPU minutes a run, so the run is about three times over its budget.
+The whole-modulator run has 740 MOSFETs (308 of them in the loop logic) and about 220 MIM
+capacitors. The dc bench forces short time steps while p1e and p1 rise and while clk falls,
+because without them ngspice stops the whole runs with 'timestep too small' (doc/design_notes.rst).
+Its CPU time is recorded below as a benchmark, not a test, from ngspice's own count (`rusage`)
+over the run's 193 clock periods, supply ramp included. The plan allows about 500 devices, 300
+time points a cycle and 15 CPU minutes a run. A whole run now takes about 69 to 71 CPU minutes, more
+than the 30 minutes aimed at, and `.ci/run` took about 100 minutes on 8 cores (80 for the spec stage and 19 for the planted fault), more than 60.
 
-| run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | time points a cycle |
-|---|---|---|
-| tt, 0.25 FS | 40.8 | 600 |
-| tt, -0.6, 0 and +0.6 FS | 39.5 to 40.6 | 588 to 596 |
-| ss_cold, 0.25 FS | 43.5 | 626 |
-| ff_hot, 0.25 FS | 44.8 | 639 |
+| run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | time points a cycle | rejected | Newton iterations a cycle |
+|---|---|---|---|---|
+| tt, 0.25 FS | 70.5 | 732 | 20% | 3306 |
+| tt, -0.6 FS | 68.6 | 722 | 19% | 3214 |
+| tt, 0 FS | 69.1 | 724 | 19% | 3247 |
+| tt, +0.6 FS | 69.8 | 724 | 19% | 3240 |
+| ss_cold, 0.25 FS | 70.7 | 732 | 20% | 3323 |
+| ff_hot, 0.25 FS | 70.1 | 727 | 19% | 3278 |
 
 ## Tools
 
