@@ -293,8 +293,9 @@ Time step too small at clock edges
 
 Time step too small with the sharp clock generator
    With the slow ramps gone from clkgen (every internal edge under 2.8 ns) the limiter was dropped
-   from the dc bench. Every whole run stopped again, at the moments when p1e and p1 rise and clock
-   the flip-flops or while clk itself falls. The limiter now has a second window, from 0.3 ns
+   from the dc bench. Six of seven whole runs stopped again, at the moments when p1e and p1 rise
+   and clock the flip-flops or while clk itself falls, and the seventh was stopped by hand when the
+   circuit changed. The limiter now has a second window, from 0.3 ns
    before to 3.3 ns after each falling clk edge. The cure stays in the bench. Its windows cover
    13.5 ns of each cycle with steps of at most about 0.16 ns, and a whole run now takes about 70
    CPU minutes (README).
@@ -305,7 +306,8 @@ Time step too small with the sharp clock generator
    no limiter, trtol=20, six runs                  stopped at cycle 14 (ff_hot, 10.8 ns after the
                                                    rising edge), 39 (ss_cold, 13.8 ns), 51 (tt at
                                                    +0.6 FS, 11.4 ns), 26 and 57 (tt at -0.6 and
-                                                   0 FS, 0.6 ns into the falling edge)
+                                                   0 FS, 0.6 ns into the falling edge); tt at
+                                                   0.25 FS stopped by hand
    no limiter, default trtol, tt at 0.25 FS        stopped at cycle 49, 34.7 ns after the rising
                                                    edge
    limiter at both edges, default trtol, six runs  all six completed in ``.ci/run``, 69 to 71 CPU
