@@ -48,12 +48,21 @@ module loop_logic_tb;
     endtask
 
     // one modulator cycle: phase 1, comparator decision, phase 2
-    task automatic cycle(input logic [2:0] decision);
+    task automatic cycle(input logic [2:0] decision, input bit unused_state = 1'b0);
         clk = 1'b1;
         #1;
         model_dout = count(t);
         model_pointer = (model_pointer + count(t)) % 3;
         check_outputs();
+`ifndef GATES
+        // pointer forced to its unused state after the edge, which selects as pointer 1
+        if (unused_state) begin
+            force dut.pointer = 2'd3;
+            #1;
+            release dut.pointer;
+            model_pointer = 1;
+        end
+`endif
         #470;
         t = decision;
         #9;
@@ -114,26 +123,7 @@ module loop_logic_tb;
 `ifndef GATES
         // the unused pointer state selects as pointer 1 and leaves legally
         for (int value = 0; value < 8; value++) begin
-            clk = 1'b1;
-            #1;
-            model_dout = count(t);
-            force dut.pointer = 2'd3;
-            #1;
-            release dut.pointer;
-            model_pointer = 1;
-            #469;
-            t = 3'(value);
-            #9;
-            check_outputs();
-            clk = 1'b0;
-            #8;
-            p2 = 1'b1;
-            #30;
-            check_outputs();
-            #430;
-            check_outputs();
-            p2 = 1'b0;
-            #8;
+            cycle(3'(value), 1'b1);
             cycle(3'b001);
         end
 `endif
