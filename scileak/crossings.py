@@ -27,6 +27,8 @@ FIGURES = {
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+# a run that ngspice stopped may still echo figures from its partial vectors
+FAILED = re.compile(r"timestep too small|simulation\(s\) aborted|simulation interrupted", re.I)
 
 
 class CrossingError(Exception):
@@ -40,7 +42,10 @@ def read_figures(folder):
     if not logs:
         raise CrossingError(f"no log in {folder}")
     for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
+        text = log.read_text(errors="replace")
+        if FAILED.search(text):
+            raise CrossingError(f"the simulation in {folder} failed")
+        for line in text.splitlines():
             match = FIGURE_LINE.match(line)
             if not match:
                 continue

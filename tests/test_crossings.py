@@ -92,6 +92,8 @@ def test_missing_run_and_garbled_figure_fail(tmp_path):
     runs, limits = make_runs(tmp_path, values)
     (runs / "spec" / "boot" / "sf" / "run.log").unlink()
     (runs / "spec" / "trim" / "fs" / "command.log").write_text("step_max = 0.002\n")
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 6e-06\npm1_deg = 80\npm2_deg = 80\n"
+    (runs / "spec" / "stability" / "sf" / "run.log").write_text(stopped)
     output = tmp_path / "crossings.rst"
     assert crossings.main([str(runs), str(output), "--limits", str(limits)]) == 1
     rows, missing = crossings.tabulate(runs, crossings.read_limits(limits))
@@ -100,4 +102,5 @@ def test_missing_run_and_garbled_figure_fail(tmp_path):
     assert cell(rows, "boot", "stress_max", "sf") == "no result"
     assert cell(rows, "trim", "step_max", "fs") == "0.002"
     assert cell(rows, "trim", "code_unity", "fs") == "no result"
-    assert missing == 6
+    assert cell(rows, "stability", "pm1_deg", "sf") == "no result"
+    assert missing == 8

@@ -110,4 +110,4 @@ with the packages in `requirements.txt`.
 | `scileak/` | measurements that the benches run after ngspice (sinc2 mean, settling and phase timing, trim fit, step-response fit, noise estimate, crossings table) |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes and the generated table of the corner crossings |
