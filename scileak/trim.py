@@ -38,6 +38,13 @@ def nominal_beta(code):
     return 0.96 + 0.0016 * code
 
 
+# slope of beta1 against the code in the trim runs at tt, ss_cold and ff_hot
+SLOPE_NOMINAL = 0.00176
+# code at which the probe run fits the pole, the gain and the offset
+PROBE_CODE = 15
+PROBE_CYCLES = 6
+
+
 @dataclass
 class Block:
     level: float
@@ -52,6 +59,16 @@ class Plan:
     drives: np.ndarray
     keys: np.ndarray
     groups: np.ndarray
+    # drive added to every cycle against the integrator's offset
+    bias: float = 0.0
+
+
+@dataclass
+class Probe:
+    beta: float
+    a1: float
+    # change of u1 each cycle with no drive, in units of VR
+    offset: float
 
 
 def default_blocks(repeats=2):
@@ -70,15 +87,23 @@ def default_blocks(repeats=2):
     return blocks
 
 
-def excitation(change, a1=A1_NOMINAL):
-    """Drives (x - 1/3, in units of VR) that move u1 by `change` in as few cycles as x allows."""
-    largest = (X_LIMIT - 1 / 3) if change > 0 else (X_LIMIT + 1 / 3)
+def probe_blocks():
+    """u1 pushed to both signs of the sweep swing and held at one code."""
+    keys = ("probe",) * PROBE_CYCLES
+    return [Block(level, (PROBE_CODE,) * PROBE_CYCLES, keys, "probe") for level in (SWEEP_SWING, -SWEEP_SWING)]
+
+
+def excitation(change, a1=A1_NOMINAL, bias=0.0):
+    """Drives (x - 1/3 - bias, in units of VR) that move u1 by `change` in as few cycles as x allows."""
+    largest = (X_LIMIT - 1 / 3 - bias) if change > 0 else (X_LIMIT + 1 / 3 + bias)
     count = max(1, math.ceil(abs(change) / (a1 * largest) - 1e-9))
     return [change / (a1 * count)] * count
 
 
-def plan_cycles(blocks, warmup=WARMUP, beta=nominal_beta, a1=A1_NOMINAL):
-    """Code, drive, fit key and group of every cycle, with u1 predicted from a nominal pole."""
+def plan_cycles(blocks, warmup=WARMUP, beta=nominal_beta, a1=A1_NOMINAL, bias=0.0):
+    """Code, drive, fit key and group of every cycle, with u1 predicted from a pole model.
+
+    bias is a drive added to every cycle that cancels the integrator's offset in the model."""
     codes, drives, keys, groups = [], [], [], []
     level = 0.0
 
@@ -94,7 +119,7 @@ def plan_cycles(blocks, warmup=WARMUP, beta=nominal_beta, a1=A1_NOMINAL):
         add(blocks[0].codes[0], 0.0)
     for block in blocks:
         first = block.codes[0]
-        count = len(excitation(block.level - level, a1))
+        count = len(excitation(block.level - level, a1, bias))
         gain = sum(beta(first) ** power for power in range(count))
         drive = (block.level - beta(first) ** count * level) / (a1 * gain)
         for _ in range(count):
@@ -103,7 +128,17 @@ def plan_cycles(blocks, warmup=WARMUP, beta=nominal_beta, a1=A1_NOMINAL):
             add(first, 0.0)
         for code, key in zip(block.codes, block.keys):
             add(code, 0.0, key, block.group)
-    return Plan(np.array(codes), np.array(drives), np.array(keys), np.array(groups))
+    return Plan(np.array(codes), np.array(drives), np.array(keys), np.array(groups), bias)
+
+
+def planned(probe):
+    """Plan of the main run, with the pole, gain and offset of the probe run.
+
+    Without the offset drive a mismatch offset of 0.016 VR a cycle ran u1 into its clipping
+    level over the 200 cycles, since every push is planned open loop."""
+    def beta(code):
+        return probe.beta + SLOPE_NOMINAL * (code - PROBE_CODE)
+    return plan_cycles(default_blocks(), beta=beta, a1=probe.a1, bias=-probe.offset / probe.a1)
 
 
 def fit_pole(previous, following):
@@ -284,7 +319,7 @@ quit
                   offset("p1", True), offset("p1", False))
 
 
-def main_deck(plan, timing, header, netlist, root, vdd, vrefp, vrefn, start=100e-9):
+def main_deck(plan, timing, header, netlist, root, vdd, vrefp, vrefn, start=100e-9, record="trim"):
     cycles = len(plan.codes)
     origins = start + PERIOD * np.arange(cycles)
     stop = start + PERIOD * cycles + timing.p2_fall + 5e-9
@@ -292,7 +327,7 @@ def main_deck(plan, timing, header, netlist, root, vdd, vrefp, vrefn, start=100e
 
     # x for cycle n moves in the middle of the phase 2 before it, the code in the middle of its phase 1
     x_times = np.concatenate(([0.0], origins[1:] - PERIOD + 0.5 * (timing.p2_rise + PERIOD + timing.p2_fall)))
-    x_levels = 1 / 3 + plan.drives
+    x_levels = 1 / 3 + plan.drives + plan.bias
     code_times = origins + 0.5 * (timing.p1_rise + timing.p1_fall)
     common = 0.5 * (vrefp + vrefn)
     lines = [
@@ -339,7 +374,7 @@ def main_deck(plan, timing, header, netlist, root, vdd, vrefp, vrefn, start=100e
         ".control",
         f"save {probes}",
         "run",
-        f"wrdata trim.txt {probes}",
+        f"wrdata {record}.txt {probes}",
         "quit",
         ".endc",
         ".end",
@@ -362,16 +397,40 @@ def run_ngspice(folder, name, deck):
             raise MeasureError(f"{name}.sp: {line.strip()}")
 
 
+def phase_ends(origins, timing, time, u1):
+    """u1 at the end of each phase 2, read EARLY before p2 falls."""
+    if time[-1] < origins[-1] + PERIOD + timing.p2_fall - EARLY:
+        raise MeasureError(f"the run stops at {time[-1] * 1e6:.3f} us, before its last cycle ends")
+    return np.interp(origins + PERIOD + timing.p2_fall - EARLY, time, u1)
+
+
+def fit_probe(plan, origins, timing, time, waves):
+    """Pole, gain and offset at PROBE_CODE from the hold and push cycles of the probe run."""
+    ends = phase_ends(origins, timing, time, waves[0] - waves[1])
+    rows = np.arange(1, len(ends))
+    previous, following = ends[rows - 1], ends[rows]
+    held = plan.groups[rows] == "probe"
+    try:
+        beta, offset = fit_pole(previous[held], following[held])
+    except MeasureError as error:
+        raise MeasureError(f"probe: {error}") from None
+    drives = plan.drives[rows]
+    pushes = drives != 0
+    count = np.count_nonzero(pushes)
+    a1 = fit_gain(previous[pushes], following[pushes], drives[pushes], np.full(count, beta), np.full(count, offset))
+    if not 0.1 < a1 < 1.0:
+        raise MeasureError(f"probe: a1 = {a1:.3g} is not a gain the first integrator can have")
+    return Probe(beta, a1, offset)
+
+
 def analyse(plan, origins, timing, time, waves):
     """All figures from the main run, keyed by name, and beta1 over the codes."""
     u1 = waves[0] - waves[1]
     integ2_plate = waves[2] - waves[3]
     trim_plate = waves[4] - waves[5]
-    if time[-1] < origins[-1] + PERIOD + timing.p2_fall - EARLY:
-        raise MeasureError(f"the run stops at {time[-1] * 1e6:.3f} us, before its last cycle ends")
 
     # u1 at the end of each phase 2, row n holding the step into cycle n
-    ends = np.interp(origins + PERIOD + timing.p2_fall - EARLY, time, u1)
+    ends = phase_ends(origins, timing, time, u1)
     rows = np.arange(1, len(ends))
     previous, following = ends[rows - 1], ends[rows]
     keys, groups = plan.keys[rows], plan.groups[rows]
@@ -436,13 +495,18 @@ def main():
     root = os.getcwd()
     try:
         timing = measure_clocks(folder, header, netlist, vdd, run_ngspice)
-        plan = plan_cycles(default_blocks())
+        # u1 is in volts in the runs and in units of VR in the plans
+        first = plan_cycles(probe_blocks())
+        deck, origins, _ = main_deck(first, timing, header, netlist, root, vdd, vrefp, vrefn, record="probe")
+        run_ngspice(folder, "probe", deck)
+        time, waves = read_wrdata(os.path.join(folder, "probe.txt"), 6)
+        probe = fit_probe(first, origins, timing, time, waves / (vrefp - vrefn))
+        plan = planned(probe)
         deck, origins, _ = main_deck(plan, timing, header, netlist, root, vdd, vrefp, vrefn)
         run_ngspice(folder, "trim", deck)
         time, waves = read_wrdata(os.path.join(folder, "trim.txt"), 6)
-        # u1 is in volts here and in units of VR in the plan
-        waves = waves / (vrefp - vrefn)
-        figures, table = analyse(plan, origins, timing, time, waves)
+        figures, table = analyse(plan, origins, timing, time, waves / (vrefp - vrefn))
+        figures["probe_offset"] = probe.offset
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

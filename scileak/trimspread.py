@@ -6,7 +6,8 @@ import numpy as np
 
 from .measure import MeasureError
 
-FIGURES = ("code_unity", "step_max", "beta1_code0", "beta1_code63", "superposition_error")
+FIGURES = ("code_unity", "step_max", "beta1_code0", "beta1_code63", "superposition_error", "probe_offset",
+           "u1_full_peak")
 
 
 def read_figures(path):

@@ -18,7 +18,7 @@ def run_model(plan, beta_of_code, a1=0.4, offset=2e-4, sample_error=1e-4):
     origins = 100e-9 + trim.PERIOD * np.arange(cycles)
     level, times, values = 0.0, [], []
     for cycle in range(cycles):
-        following = beta_of_code(plan.codes[cycle]) * level + a1 * plan.drives[cycle] + offset
+        following = beta_of_code(plan.codes[cycle]) * level + a1 * (plan.drives[cycle] + plan.bias) + offset
         origin = origins[cycle]
         times += [origin + TIMING.p1_rise, origin + TIMING.p1_fall, origin + TIMING.p2_rise + 50e-9,
                   origin + trim.PERIOD + TIMING.p2_fall]
@@ -145,6 +145,44 @@ def test_analyse_recovers_the_model_in_both_directions():
         assert figures["integ2_sample_error"] == pytest.approx(1e-4, rel=1e-6)
         if step > 0:
             assert figures["u1_full_peak"] == pytest.approx(trim.FULL_SWING, rel=0.05)
+
+
+def test_probe_recovers_pole_gain_and_offset():
+    for beta, offset in ((1.012, 0.016), (0.985, -0.016)):
+        plan = trim.plan_cycles(trim.probe_blocks())
+        origins, time, waves = run_model(plan, lambda code: beta, a1=0.43, offset=offset)
+        probe = trim.fit_probe(plan, origins, TIMING, time, waves)
+        assert probe.beta == pytest.approx(beta, abs=1e-9)
+        assert probe.a1 == pytest.approx(0.43, abs=1e-9)
+        assert probe.offset == pytest.approx(offset, abs=1e-9)
+
+
+def test_probe_fails_without_a_push():
+    plan = trim.plan_cycles(trim.probe_blocks())
+    plan.drives[:] = 0
+    origins, time, waves = run_model(plan, lambda code: 1.0, offset=0.016)
+    with pytest.raises(MeasureError):
+        trim.fit_probe(plan, origins, TIMING, time, waves)
+
+
+def test_offset_drive_keeps_u1_in_range_under_mismatch():
+    pole = linear(1.0 - 15.5 * 0.00176, 0.00176)
+    for offset in (0.016, -0.016):
+        unbiased = trim.plan_cycles(trim.default_blocks())
+        _, _, waves = run_model(unbiased, pole, a1=0.43, offset=offset)
+        assert np.max(np.abs(waves[0] - waves[1])) > 1.0
+        probe = trim.Probe(pole(trim.PROBE_CODE), 0.43, offset)
+        plan = trim.planned(probe)
+        assert plan.bias == pytest.approx(-offset / 0.43)
+        origins, time, waves = run_model(plan, pole, a1=0.43, offset=offset)
+        figures, _ = trim.analyse(plan, origins, TIMING, time, waves)
+        clean = trim.plan_cycles(trim.default_blocks(), beta=pole, a1=0.43)
+        origins, time, waves = run_model(clean, pole, a1=0.43, offset=0.0)
+        reference, _ = trim.analyse(clean, origins, TIMING, time, waves)
+        assert figures["u1_full_peak"] == pytest.approx(reference["u1_full_peak"], rel=1e-6)
+        assert figures["u1_full_peak"] < 0.5
+        assert figures["code_unity"] == pytest.approx(15.5, abs=1e-6)
+        assert figures["a1"] == pytest.approx(0.43, abs=1e-9)
 
 
 def test_analyse_finds_a_carry_step():
