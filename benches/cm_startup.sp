@@ -11,9 +11,8 @@ integrator common-mode start-up from railed outputs
 .param period=976.5625n
 
 * one modulator front end per initial state, at the corner's trim code
-.subckt frontend vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 u1p u1n u2p u2n
+.subckt frontend vdd vdda1 vdda2 refp refn inp inn p1 p1b p1e p2 p2b c0 c1 c2 c3 c4 c5 u1p u1n u2p u2n
 xbias vdd 0 vbn vbp bias
-xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
 xi1 vdd 0 vdda1 inp inn refp refn p2 p2 0 0 0 p2 c0 c1 c2 c3 c4 c5 vbn vbp p1 p1b p1e p2 p2b u1p u1n integ1
 xi2 vdd 0 vdda2 u1p u1n 0 0 refp refn vbn vbp p1 p1b p1e p2 p2b u2p u2n integ2
 
@@ -64,11 +63,19 @@ ec3 c3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
 ec4 c4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
 ec5 c5 0 vdd 0 {floor(code/32)}
 
+* one clock generator, loaded by the first front end. the others get copies of its phases
+xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
+ep1 q1 0 p1 0 1
+ep1b q1b 0 p1b 0 1
+ep1e q1e 0 p1e 0 1
+ep2 q2 0 p2 0 1
+ep2b q2b 0 p2b 0 1
+
 * a split first integrator overdrives the second, so each integrator gets its own split copy.
-xlow vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 l1p l1n l2p l2n frontend
-xhigh vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 h1p h1n h2p h2n frontend
-xsplit1 vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 s1p s1n t2p t2n frontend
-xsplit2 vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 t1p t1n s2p s2n frontend
+xlow vdd vdda1 vdda2 refp refn inp inn p1 p1b p1e p2 p2b c0 c1 c2 c3 c4 c5 l1p l1n l2p l2n frontend
+xhigh vdd vdda1 vdda2 refp refn inp inn q1 q1b q1e q2 q2b c0 c1 c2 c3 c4 c5 h1p h1n h2p h2n frontend
+xsplit1 vdd vdda1 vdda2 refp refn inp inn q1 q1b q1e q2 q2b c0 c1 c2 c3 c4 c5 s1p s1n t2p t2n frontend
+xsplit2 vdd vdda1 vdda2 refp refn inp inn q1 q1b q1e q2 q2b c0 c1 c2 c3 c4 c5 t1p t1n s2p s2n frontend
 .ic v(l1p)=0 v(l1n)=0 v(l2p)=0 v(l2n)=0
 .ic v(h1p)={vdd} v(h1n)={vdd} v(h2p)={vdd} v(h2n)={vdd}
 .ic v(s1p)={vdd} v(s1n)=0 v(s2p)={vdd} v(s2n)=0
@@ -83,7 +90,18 @@ xsplit2 vdd vdda1 vdda2 refp refn inp inn clk c0 c1 c2 c3 c4 c5 t1p t1n s2p s2n 
 .ic v(xhigh.xi2.xota.gnp)={vdd} v(xhigh.xi2.xota.gnn)={vdd} v(xhigh.xi2.xota.gp)={vdd}
 .ic v(xhigh.xi2.xota.hp)={vdd} v(xhigh.xi2.xota.hn)={vdd} v(xhigh.xi2.xota.k)={vdd}
 
-.tran 5n {40*period} uic
+* step limiter, connected to nothing
+* its corners keep the steps short from 8.5 to 18.4 ns after each rising clk edge and from 0.3 ns
+* before to 3.3 ns after each falling edge, while clkgen's phases switch. at ff, 70 C and 1.08 V
+* a long step after the falling edge stopped the run with 'timestep too small'
+vstep stp 0 pwl(0 0 8.5n 0 9.1n 1 9.7n 0 10.3n 1 10.9n 0 11.5n 1 12.1n 0 12.7n 1 13.3n 0 13.9n 1
++ 14.5n 0 15.1n 1 15.7n 0 16.3n 1 16.9n 0 17.5n 1 18.1n 0 {0.48*period-0.3n} 1
++ {0.48*period+0.3n} 0 {0.48*period+0.9n} 1 {0.48*period+1.5n} 0 {0.48*period+2.1n} 1
++ {0.48*period+2.7n} 0 {0.48*period+3.3n} 1 {period} 0) r=0 td=0
+rstep stp 0 1meg
+
+.option klu
+.tran 5n {40*period} 0 10n uic
 .control
 save l1p l1n l2p l2n h1p h1n h2p h2n s1p s1n s2p s2n t1p t1n t2p t2n refp refn vsa1#branch vsa2#branch
 run
