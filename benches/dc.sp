@@ -43,20 +43,26 @@ ec5 c5 0 vdd 0 {floor(code/32)}
 xdut vdd 0 refp refn inp inn clk rst_n c0 c1 c2 c3 c4 c5 0 0 0 0 0 0 0 0 dout0 dout1 modulator
 
 * step limiter, connected to nothing
-* its corners keep the steps short from 8.5 to 18.4 ns after each rising clk edge, while p1e and
-* p1 rise and clock the flip-flops, and from 0.3 ns before to 3.3 ns after each falling edge, while
-* p1e falls and the comparators fire. A long step there makes newton diverge in the kit's mos model
-* and stops the run with 'timestep too small'. Move the windows with any change to clkgen's delays.
-vstep stp 0 pwl(0 0 8.5n 0 8.8n 1 9.1n 0 9.4n 1 9.7n 0 10.0n 1 10.3n 0 10.6n 1 10.9n 0 11.2n 1
-+ 11.5n 0 11.8n 1 12.1n 0 12.4n 1 12.7n 0 13.0n 1 13.3n 0 13.6n 1 13.9n 0 14.2n 1 14.5n 0 14.8n
-+ 1 15.1n 0 15.4n 1 15.7n 0 16.0n 1 16.3n 0 16.6n 1 16.9n 0 17.2n 1 17.5n 0 17.8n 1 18.1n 0
-+ 18.4n 1 {0.48*tclk-0.3n} 1 {0.48*tclk+0.0n} 0 {0.48*tclk+0.3n} 1 {0.48*tclk+0.6n} 0
-+ {0.48*tclk+0.9n} 1 {0.48*tclk+1.2n} 0 {0.48*tclk+1.5n} 1 {0.48*tclk+1.8n} 0 {0.48*tclk+2.1n}
-+ 1 {0.48*tclk+2.4n} 0 {0.48*tclk+2.7n} 1 {0.48*tclk+3.0n} 0 {0.48*tclk+3.3n} 1 {tclk} 0) r=0 td={tstart}
+* its corners keep the steps under about 0.3 ns for 18 ns after each rising clk edge (p2 falls,
+* then p1e and p1 rise and clock the flip-flops) and from 0.3 ns before to 17.1 ns after each
+* falling edge (p1e falls, the comparators fire, p1 falls, p2 rises and the dac switches). A long
+* step into any of these edges makes newton diverge in the kit's mos model and stops the run with
+* 'timestep too small'. Move the windows with any change to clkgen's delays.
+vstep stp 0 pwl(0.0n 0 0.6n 1 1.2n 0 1.8n 1 2.4n 0 3.0n 1 3.6n 0 4.2n 1 4.8n 0 5.4n 1 6.0n 0
++ 6.6n 1 7.2n 0 7.8n 1 8.4n 0 9.0n 1 9.6n 0 10.2n 1 10.8n 0 11.4n 1 12.0n 0 12.6n 1 13.2n 0
++ 13.8n 1 14.4n 0 15.0n 1 15.6n 0 16.2n 1 16.8n 0 17.4n 1 18.0n 0 {0.48*tclk-0.3n} 1
++ {0.48*tclk+0.3n} 0 {0.48*tclk+0.9n} 1 {0.48*tclk+1.5n} 0 {0.48*tclk+2.1n} 1 {0.48*tclk+2.7n} 0
++ {0.48*tclk+3.3n} 1 {0.48*tclk+3.9n} 0 {0.48*tclk+4.5n} 1 {0.48*tclk+5.1n} 0 {0.48*tclk+5.7n} 1
++ {0.48*tclk+6.3n} 0 {0.48*tclk+6.9n} 1 {0.48*tclk+7.5n} 0 {0.48*tclk+8.1n} 1 {0.48*tclk+8.7n} 0
++ {0.48*tclk+9.3n} 1 {0.48*tclk+9.9n} 0 {0.48*tclk+10.5n} 1 {0.48*tclk+11.1n} 0
++ {0.48*tclk+11.7n} 1 {0.48*tclk+12.3n} 0 {0.48*tclk+12.9n} 1 {0.48*tclk+13.5n} 0
++ {0.48*tclk+14.1n} 1 {0.48*tclk+14.7n} 0 {0.48*tclk+15.3n} 1 {0.48*tclk+15.9n} 0
++ {0.48*tclk+16.5n} 1 {0.48*tclk+17.1n} 0 {tclk} 0) r=0 td={tstart}
 rstep stp 0 1meg
 
-.option klu
-.tran 5n {tstart+cycles*tclk} 0 10n uic
+* trtol 20 (7 by default): the limiter sets the steps at the edges, the error estimate the rest
+.option klu trtol=20
+.tran 5n {tstart+cycles*tclk} 0 20n uic
 .meas tran idd_avg avg i(vdd) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}
 .meas tran idd_ua param='-idd_avg*1e6'
 .meas tran irefp_avg avg i(vrp) from={tstart+(cycles-128)*tclk} to={tstart+cycles*tclk}

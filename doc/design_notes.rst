@@ -117,6 +117,19 @@ Start-up testbench too slow
    The first version took 19 minutes a corner with a 1 ns step and ran its analysis twice. It
    also split both integrators in one copy, so integ1's large output overdrove integ2. It now uses
    a 5 ns step, 40 cycles and four copies (both low, both high, integ1 split, integ2 split).
+   Each copy then had its own clkgen, so a run held 1,140 MOSFETs and took about 23 minutes a
+   corner in ``.ci/run``, and the planted fault reran it. Now one clkgen drives the first copy and
+   the other three get its phases through unity-gain controlled sources, so every copy sees the
+   edges of a loaded clkgen; the solver is KLU and the largest step 10 ns. At tt the figures
+   stayed the same (18 and 22 cycles, 6.77 and 6.45 mV) and the run took 12 minutes beside seven
+   others.
+
+Time step too small at ff, 70 C, 1.08 V
+   At that crossing the start-up run stopped with 'timestep too small' at 6.33 us, 3.5 ns after a
+   falling clock edge, while p1 fell (doc/crossings.rst). It is the trap of the whole-modulator
+   runs below: one long step into a switching edge. The bench now carries the same kind of step
+   limiter as the dc bench, with a corner every 0.6 ns while clkgen's phases switch, and the run
+   completes there: 17 and 21 cycles, 5.9 and 6.0 mV.
 
 Railed common mode counted as settled
    The start-up measure compared each state with its own final value, so an output common mode
@@ -147,6 +160,15 @@ Idle trim units held at refn
    slowed settling from 149.8 to 175.2 ns at tt (243.7 ns at ss_cold) and moved the code for
    beta1 = 1 from 24.4 to 28.2. The idle plate is now shorted to its own top plate. It holds no
    charge and samples no noise, and settling returned to 150.3 ns at tt with the code at 24.4.
+
+Trim plan open loop under mismatch
+   The trim bench plans every push of u1 from a nominal pole with no offset. In the first mismatch
+   run four of the first eleven draws failed ('u1 does not take two distinct levels') and others
+   clipped (u1 peaks of 1.3 to 1.4 VR). In draw 2 the offset moved u1 by 0.016 VR a cycle, which
+   over about 170 planned cycles ran u1 to its clipping level. A short probe run now pushes u1 to
+   +-0.24 VR at code 15 and fits the pole, a1 and that offset; the main run's plan takes the pole
+   and a1 from it and adds a constant drive against the offset. Draw 1 then peaked at 0.50 VR
+   against 1.32 before. At tt the nominal figures moved by under 0.01 code.
 
 Trim bench too slow
    The first trim bench gave each code its own push and hold, 138 cycles at about 5.3 s a cycle.
@@ -317,5 +339,46 @@ Time step too small with the sharp clock generator
    trtol=20 cut the time points a cycle from 600 to 469 in a whole run on the first circuit with
    the limiter, but its codes left those of the run before it at cycle 3 (the sinc2 mean was the
    same). The comparator inputs at the decisions are not recorded, so it is not known whether
-   that decision was near its threshold. trtol=20 is not used, since the stops above show that
-   longer steps are the hazard.
+   that decision was near its threshold. trtol=20 was left out then, since the stops above show
+   that longer steps are the hazard; the next entry takes it up again.
+
+CPU time of the whole run
+   A whole run took 69 to 71 CPU minutes, and six of them set the length of ``.ci/run``. About
+   90% of the time is device evaluation, so the cost is the Newton iterations a cycle times the
+   740 MOSFETs. Trials of 48 or 24 cycles from the same decks, with the comparator inputs saved at
+   each decision (iterations a cycle from ngspice's count, codes against the run of ``.ci/run``):
+
+   ====================================================  ==========  ===========================
+   settings (tt, 0.25 FS unless named)                   iterations  result
+   ====================================================  ==========  ===========================
+   limiter every 0.3 ns, trtol 7, 10 ns largest step     3295        the settings of ``.ci/run``
+   (48 cycles)
+   trtol 20 (48 cycles)                                  2552        same codes
+   limiter every 0.6 ns (48 cycles)                      3124        same codes
+   limiter every 0.6 ns, trtol 20 (48 cycles)            2385        same codes
+   trtol 20, 20 ns largest step (24 cycles)              2478        same codes
+   trtol 20, trapezoidal integration (24 and 48 cycles)  2155        same codes at tt; at ss_cold
+                                                                     and ff_hot the second
+                                                                     decision's inputs moved by
+                                                                     76 and 225 mV and the codes
+                                                                     left the run's from cycle 2,
+                                                                     while gear with trtol 7 and
+                                                                     20 agreed within 0.4 mV
+   limiter every 0.6 ns, trtol 20, 20 ns, six whole      --          ss_cold stopped at cycle 11,
+   runs                                                              1.2 ns after a rising clk
+                                                                     edge, outside the windows;
+                                                                     the other five were stopped
+                                                                     by hand near cycle 56
+   ====================================================  ==========  ===========================
+
+   Trapezoidal integration is not used. With trtol 20 the steps outside the limiter's windows
+   grow long enough to reach an edge that the windows leave open, so the windows now cover every
+   phase edge: 18 ns after each rising clk edge and 17.4 ns from each falling one. With these
+   settings (limiter every 0.6 ns over every edge, trtol 20, 20 ns largest step) all six whole
+   runs completed, six at once beside two trim runs:
+   36 to 38 CPU minutes, 544 to 555 time points and 2,341 to 2,449 Newton iterations a cycle,
+   against 69 to 71 minutes and 3,214 to 3,323 iterations before. tt at 0.25, 0 and +0.6 FS gave
+   the codes of the run before cycle for cycle. tt at -0.6 FS left them at cycle 37, ss_cold at
+   cycle 167 and ff_hot at cycle 108, each at a decision whose comparator input was 0.10, 0.04
+   and 0.55 mV from its threshold. The sinc2 means moved by at most 0.0033% FS (-0.6 FS: 0.0098
+   against 0.0065).
