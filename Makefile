@@ -25,7 +25,7 @@ logic: build/loop_logic.spice
 dc: setup logic
 	signoff sim signoff/scileak.toml dc --corner tt --at xin_fs=0.25
 
-# trim bench over 20 mismatch seeds at tt, about 3 CPU hours, outside the test target
+# trim bench over 20 mismatch seeds at tt, about 2.5 CPU hours, outside the test target
 trim-mismatch: setup
 	signoff sim signoff/scileak.toml trim --corner tt --samples 20 --out build/signoff/trim_mismatch
 	$(PYTHON) -m scileak.trimspread build/signoff/trim_mismatch/spec/trim 20

@@ -39,7 +39,9 @@ dout0, dout1    output     output code 0 to 3 for -1, -1/3, +1/3, +1, registered
 ==============  =========  ====================================================================
 
 The trim code for beta1 = 1 is 14 at ss_cold, 15 at tt and 16 at ff_hot (trim bench). Every
-transistor run holds the code of its corner.
+transistor run holds the code of its corner. Over 20 mismatch draws at tt (``make
+trim-mismatch``, schematic) it spreads from 14.4 to 16.9 (sigma 0.69), and the largest step
+between adjacent codes from 0.0020 to 0.0023.
 
 Characteristics
 ---------------

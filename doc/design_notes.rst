@@ -170,6 +170,25 @@ Trim plan open loop under mismatch
    and a1 from it and adds a constant drive against the offset. Draw 1 then peaked at 0.50 VR
    against 1.32 before. At tt the nominal figures moved by under 0.01 code.
 
+Trim under mismatch
+   ``make trim-mismatch`` ran the trim bench with the probe over 20 mismatch draws at tt (seed 1,
+   two runs at once, 348 to 494 CPU seconds a draw):
+
+   ====================================  ========  ========  ========  ========
+   figure                                mean      sigma     least     greatest
+   ====================================  ========  ========  ========  ========
+   code for beta1 = 1                    15.50     0.69      14.43     16.87
+   largest step between adjacent codes   0.00209   0.00007   0.00196   0.00226
+   beta1 at code 0                       0.9727    0.0014    0.9703    0.9750
+   beta1 at code 63                      1.0828    0.0025    1.0789    1.0871
+   superposition error                   0.00070   0.00040   0.00033   0.00148
+   offset, u1 change a cycle (VR)        0.0018    0.0084    -0.0149   0.0150
+   ====================================  ========  ========  ========  ========
+
+   The largest step stays under the specification's 0.004 in every draw. The code for beta1 = 1
+   moves by about 2 codes at 3 sigma, about as far as it moves between corners, which the
+   calibration has to follow; the transistor benches hold each corner's nominal code.
+
 Trim bench too slow
    The first trim bench gave each code its own push and hold, 138 cycles at about 5.3 s a cycle.
    Stepping the code once a cycle while u1 is held, with a 20 ns largest step, brought it to about
