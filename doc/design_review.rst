@@ -225,7 +225,7 @@ its figure on the repaired schematic (tt, ss_cold, ff_hot unless stated).
        minimum inverters.
      - costs margin
      - Each delay is a chain of short inverter stages. The whole runs then stopped at other clock
-       events, so the dc bench's step limiter gained a window at the falling clk edge.
+       events, so the dc bench's step limiter now covers every phase edge.
      - settle bench: slowest internal edge 2.61, 2.82 and 2.70 ns, non-overlap 7.96, 9.71 and
        7.41 ns, p2 width 499.8, 498.1 and 500.3 ns. All six whole runs complete.
    * - 11
