@@ -122,14 +122,19 @@ Start-up testbench too slow
    the other three get its phases through unity-gain controlled sources, so every copy sees the
    edges of a loaded clkgen; the solver is KLU and the largest step 10 ns. At tt the figures
    stayed the same (18 and 22 cycles, 6.77 and 6.45 mV) and the run took 12 minutes beside seven
-   others.
+   others, which still made the planted fault's stage of ``.ci/run`` 12 minutes long. With 34
+   cycles in place of 40 (the worst start-up is 24 cycles at any corner or crossing), trtol 20, a
+   20 ns largest step and the limiter over every phase edge, as in the dc bench, a run takes about
+   9 minutes; the start-ups moved by at most one cycle (18 and 22, 19 and 23, 18 and 22 cycles at
+   tt, ss_cold and ff_hot; 17 and 21 at ff, 70 C, 1.08 V) and the final common modes by at most
+   0.45 mV.
 
 Time step too small at ff, 70 C, 1.08 V
    At that crossing the start-up run stopped with 'timestep too small' at 6.33 us, 3.5 ns after a
    falling clock edge, while p1 fell (doc/crossings.rst). It is the trap of the whole-modulator
    runs below: one long step into a switching edge. The bench now carries the same kind of step
    limiter as the dc bench, with a corner every 0.6 ns while clkgen's phases switch, and the run
-   completes there: 17 and 21 cycles, 5.9 and 6.0 mV.
+   completes there: 17 and 21 cycles, 5.9 and 6.0 mV (6.0 and 6.2 mV with 34 cycles).
 
 Railed common mode counted as settled
    The start-up measure compared each state with its own final value, so an output common mode
