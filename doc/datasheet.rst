@@ -56,20 +56,20 @@ ota2_phase_margin (deg)                                                82.8     
 cmfb1_startup (cycles)                                                 18                     19                 18                             at most 32
 cmfb2_startup (cycles)                                                 22                     23                 22                             at most 32
 bias_startup (us)                                                      4.87                   4.87               4.90                           at most 20
-trim_step                                                              0.0020                 0.0020             0.0021                         at most 0.004
+trim_step                                                              0.0021                 0.0021             0.0021                         at most 0.004
 common-mode margin, integ1 / integ2 (deg)                              80.2 (bound) / 79.3    77.2 / 77.6        78.7 (bound) / 78.3 (bound)
 OTA gain, ota1 / ota2                                                  14.7 / 13.0            17.2 / 15.0        13.1 / 11.9                    6 to 18
-final common mode from (refp + refn)/2, worst, integ1 / integ2 (mV)    6.8 / 6.5              7.8 / 13.6         19.6 / 28.6                    at most 30
+final common mode from (refp + refn)/2, worst, integ1 / integ2 (mV)    7.0 / 6.5              7.9 / 13.4         19.7 / 28.9                    at most 30
 OTA1 / OTA2 current (uA)                                               5.1 / 2.0              3.8 / 2.1          7.2 / 2.5
 phase 2 width (ns)                                                     499.8                  498.1              500.3                          at least 420
 non-overlap, shortest (ns)                                             7.96                   9.71               7.41                           5 to 15
 early-phase lead, shortest (ns)                                        2.69                   3.35               2.42
 slowest clkgen edge, 10-90% (ns)                                       2.61                   2.82               2.70
 lowest summing-node level (V)                                          0.046                  0.051              0.046
-beta1 at code 0 / 63                                                   0.9726 / 1.0832        0.9750 / 1.0866    0.9714 / 1.0821
-trim code for beta1 = 1                                                15.50                  14.01              16.18
+beta1 at code 0 / 63                                                   0.9726 / 1.0832        0.9750 / 1.0865    0.9714 / 1.0821
+trim code for beta1 = 1                                                15.51                  14.02              16.17
 a1                                                                     0.430                  0.433              0.429
-beta1 at 0.06 and 0.36 VR of u1, difference                            0.00015                0.00017            0.00012
+beta1 at 0.06 and 0.36 VR of u1, difference                            0.00020                0.00019            0.00017
 in-band thermal noise, estimate (dBFS)                                 -85.0                  -85.8              -83.0                          -82 at ff_hot
 ota1 flicker noise in band, estimate (dBFS)                            -75.5                  -75.8              -75.1
 largest gate-source or gate-drain voltage, bootswitch (V)                 1.268                  1.128              1.395                          at most vdd
@@ -92,11 +92,11 @@ The whole-modulator runs (bench dc, 192 cycles) gave:
 ======================  ===========  ============  ==============  ===============  ===============
 run                     sinc2 mean   error (% FS)  supply (uA)     refp (uA)        refn (uA)
 ======================  ===========  ============  ==============  ===============  ===============
-tt, 0.25 FS             0.250000     0.0000        10.62           0.57             -0.63
-tt, -0.6 FS             -0.599935    0.0065        10.52           0.48             -0.54
-tt, 0 FS                0.000000     0.0000        10.52           0.59             -0.65
-tt, +0.6 FS             0.600098     0.0098        10.51           0.48             -0.54
-ss_cold, 0.25 FS        0.250000     0.0000        7.90            0.64             -0.67
+tt, 0.25 FS             0.250000     0.0000        10.61           0.57             -0.63
+tt, -0.6 FS             -0.600098    0.0098        10.51           0.48             -0.54
+tt, 0 FS                0.000000     0.0000        10.51           0.59             -0.65
+tt, +0.6 FS             0.600098     0.0098        10.50           0.48             -0.54
+ss_cold, 0.25 FS        0.250000     0.0000        7.88            0.64             -0.67
 ff_hot, 0.25 FS         0.250000     0.0000        15.08           0.50             -0.59
 ======================  ===========  ============  ==============  ===============  ===============
 

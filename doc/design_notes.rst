@@ -343,8 +343,8 @@ Time step too small with the sharp clock generator
    and clock the flip-flops or while clk itself falls, and the seventh was stopped by hand when the
    circuit changed. The limiter now has a second window, from 0.3 ns
    before to 3.3 ns after each falling clk edge. The cure stays in the bench. Its windows cover
-   13.5 ns of each cycle with steps of at most about 0.16 ns, and a whole run now takes about 70
-   CPU minutes (README).
+   13.5 ns of each cycle with steps of at most about 0.16 ns, and a whole run then took about 70
+   CPU minutes (next entry).
 
    ==============================================  =============================================
    attempt (repaired circuit, 192 cycles)          result

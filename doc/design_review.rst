@@ -211,8 +211,7 @@ its figure on the repaired schematic (tt, ss_cold, ff_hot unless stated).
        a drain 0.2 V wider than their bias replica's. The loads and the replica are now 0.3 um
        long, and ota2's loads are 0.75 of the replica's density.
      - ``cmfb1_startup`` 18, 19 and 18 and ``cmfb2_startup`` 22, 23 and 22 cycles, worst final
-       common mode
-       28.6 mV from its level (integ2 at ff_hot, 1.4 mV inside the criterion).
+       common mode 28.9 mV from its level (integ2 at ff_hot, 1.1 mV inside the criterion).
    * - 9
      - u1 kicked by about 0.35 V at the start of phase 2, cause unknown.
      - note

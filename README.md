@@ -35,8 +35,8 @@ at each corner on the same circuit. The model rows wait for the real-number mode
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | dc_mean_error (% FS, 0.25 FS input) | at most 1 | 0.0000 | 0.0000 | 0.0000 | dc, whole modulator |
-| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0065, 0.0000, 0.0098 |  |  | dc, whole modulator |
-| supply_current (uA) | at most 60 | 10.62 | 7.90 (row is tt only) | 15.08 (row is tt only) | dc, whole modulator, 0.25 FS |
+| dc_transfer (% FS at -0.6, 0, +0.6 FS) | at most 1 | 0.0098, 0.0000, 0.0098 |  |  | dc, whole modulator |
+| supply_current (uA) | at most 60 | 10.61 | 7.88 (row is tt only) | 15.08 (row is tt only) | dc, whole modulator, 0.25 FS |
 | integ1_settling (ns) | at most 400 | 154.6 | 193.5 | 116.9 | settle, integ1 with integ2, adders, comparators and the loop logic |
 | comparator_offset, mean +- 3 sigma (mV, 20 seeds) | within +-40 | -6.6 to 9.3 |  |  | offset, comparator with its adder, clocked by clkgen |
 | ota1_phase_margin (deg) | at least 60 | 84.2 (bound) | 81.0 | 82.8 (bound) | stability, real integ1 held in phase 2 |
@@ -44,7 +44,7 @@ at each corner on the same circuit. The model rows wait for the real-number mode
 | cmfb1_startup (cycles) | at most 32 | 18 | 19 | 18 | cm_startup |
 | cmfb2_startup (cycles) | at most 32 | 22 | 23 | 22 | cm_startup |
 | bias_startup (us) | at most 20 | 4.87 | 4.87 | 4.90 | bias_startup, 5 us supply ramp |
-| trim_step | at most 0.004 | 0.0020 | 0.0020 | 0.0021 | trim, integ1 with its loads |
+| trim_step | at most 0.004 | 0.0021 | 0.0021 | 0.0021 | trim, integ1 with its loads |
 
 Other figures printed by the same runs:
 
@@ -52,38 +52,40 @@ Other figures printed by the same runs:
 |---|---|---|---|---|
 | common-mode margin, integ1 / integ2 (deg) | 80.2 (bound) / 79.3 | 77.2 / 77.6 | 78.7 (bound) / 78.3 (bound) | stability |
 | OTA gain, ota1 / ota2 | 14.7 / 13.0 | 17.2 / 15.0 | 13.1 / 11.9 | stability |
-| final common mode from (refp + refn)/2, worst, integ1 / integ2 (mV) | 6.8 / 6.5 | 7.8 / 13.6 | 19.6 / 28.6 | cm_startup |
+| final common mode from (refp + refn)/2, worst, integ1 / integ2 (mV) | 7.0 / 6.5 | 7.9 / 13.4 | 19.7 / 28.9 | cm_startup |
 | OTA1 / OTA2 current (uA) | 5.1 / 2.0 | 3.8 / 2.1 | 7.2 / 2.5 | cm_startup |
 | phase 2 width (ns) | 499.8 | 498.1 | 500.3 | settle, clk at 48% duty |
 | non-overlap, shortest (ns) | 7.96 | 9.71 | 7.41 | settle |
 | early-phase lead, shortest (ns) | 2.69 | 3.35 | 2.42 | settle |
 | slowest clkgen edge, 10-90% (ns) | 2.61 | 2.82 | 2.70 | settle |
 | lowest summing-node level (V) | 0.046 | 0.051 | 0.046 | settle |
-| beta1 at code 0 / 63 | 0.9726 / 1.0832 | 0.9750 / 1.0866 | 0.9714 / 1.0821 | trim |
-| trim code for beta1 = 1 | 15.50 | 14.01 | 16.18 | trim |
+| beta1 at code 0 / 63 | 0.9726 / 1.0832 | 0.9750 / 1.0865 | 0.9714 / 1.0821 | trim |
+| trim code for beta1 = 1 | 15.51 | 14.02 | 16.17 | trim |
 | a1 | 0.430 | 0.433 | 0.429 | trim |
-| beta1 at 0.06 and 0.36 VR of u1, difference | 0.00015 | 0.00017 | 0.00012 | trim |
+| beta1 at 0.06 and 0.36 VR of u1, difference | 0.00020 | 0.00019 | 0.00017 | trim |
 | in-band thermal noise, estimate (dBFS) | -85.0 | -85.8 | -83.0 | noise (signoff sim) |
 | ota1 flicker noise in band, estimate (dBFS) | -75.5 | -75.8 | -75.1 | noise (signoff sim) |
 | largest gate-source or gate-drain voltage, bootswitch (V) | 1.268 | 1.128 | 1.395 | boot (signoff sim) |
 | refp / refn current (uA) | 0.57 / -0.63 | 0.64 / -0.67 | 0.50 / -0.59 | dc, 0.25 FS |
 
 The whole-modulator run has 740 MOSFETs (308 of them in the loop logic) and about 220 MIM
-capacitors. The dc bench forces short time steps while p1e and p1 rise and while clk falls,
-because without them ngspice stops the whole runs with 'timestep too small' (doc/design_notes.rst).
-Its CPU time is recorded below as a benchmark, not a test, from ngspice's own count (`rusage`)
-over the run's 193 clock periods, supply ramp included. The plan allows about 500 devices, 300
-time points a cycle and 15 CPU minutes a run. A whole run now takes about 69 to 71 CPU minutes, more
-than the 30 minutes aimed at, and `.ci/run` took about 100 minutes on 8 cores (80 for the spec stage and 19 for the planted fault), more than 60.
+capacitors. The dc bench keeps the steps under about 0.3 ns around every edge of the clock
+phases, because a long step into an edge makes ngspice stop the run with 'timestep too small',
+and lets the error estimate set the rest with trtol 20 and a 20 ns largest step
+(doc/design_notes.rst). Its CPU time is recorded below as a benchmark, not a test, from ngspice's
+own count (`rusage`) over the run's 193 clock periods, supply ramp included. The plan allows
+about 500 devices, 300 time points a cycle and 15 CPU minutes a run. A whole run now takes
+39 to 43 CPU minutes in `.ci/run` (69 to 71 before, 30 aimed at), and `.ci/run` took 56 minutes on 8 cores
+(47 for the spec stage and 8 for the planted fault).
 
 | run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | time points a cycle | rejected | Newton iterations a cycle |
 |---|---|---|---|---|
-| tt, 0.25 FS | 70.5 | 732 | 20% | 3306 |
-| tt, -0.6 FS | 68.6 | 722 | 19% | 3214 |
-| tt, 0 FS | 69.1 | 724 | 19% | 3247 |
-| tt, +0.6 FS | 69.8 | 724 | 19% | 3240 |
-| ss_cold, 0.25 FS | 70.7 | 732 | 20% | 3323 |
-| ff_hot, 0.25 FS | 70.1 | 727 | 19% | 3278 |
+| tt, 0.25 FS | 42.7 | 552 | 14% | 2398 |
+| tt, -0.6 FS | 39.4 | 545 | 14% | 2341 |
+| tt, 0 FS | 39.8 | 549 | 13% | 2356 |
+| tt, +0.6 FS | 39.6 | 544 | 14% | 2352 |
+| ss_cold, 0.25 FS | 41.4 | 548 | 13% | 2390 |
+| ff_hot, 0.25 FS | 42.9 | 555 | 14% | 2449 |
 
 ## Tools
 
