@@ -135,7 +135,7 @@ def planned(probe):
     """Plan of the main run, with the pole, gain and offset of the probe run.
 
     Without the offset drive a mismatch offset of 0.016 VR a cycle ran u1 into its clipping
-    level over the 200 cycles, since every push is planned open loop."""
+    level over the main run's cycles, since every push is planned open loop."""
     def beta(code):
         return probe.beta + SLOPE_NOMINAL * (code - PROBE_CODE)
     return plan_cycles(default_blocks(), beta=beta, a1=probe.a1, bias=-probe.offset / probe.a1)
