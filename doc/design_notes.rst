@@ -170,7 +170,7 @@ Trim plan open loop under mismatch
    The trim bench plans every push of u1 from a nominal pole with no offset. In the first mismatch
    run four of the first eleven draws failed ('u1 does not take two distinct levels') and others
    clipped (u1 peaks of 1.3 to 1.4 VR). In draw 2 the offset moved u1 by 0.016 VR a cycle, which
-   over about 170 planned cycles ran u1 to its clipping level. A short probe run now pushes u1 to
+   over the 163 planned cycles ran u1 to its clipping level. A short probe run now pushes u1 to
    +-0.24 VR at code 15 and fits the pole, a1 and that offset; the main run's plan takes the pole
    and a1 from it and adds a constant drive against the offset. Draw 1 then peaked at 0.50 VR
    against 1.32 before. At tt the nominal figures moved by under 0.01 code.
