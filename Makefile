@@ -8,7 +8,7 @@ STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/ve
 
 .PHONY: all setup logic dc test test-python test-rtl test-gates signoff trim-mismatch cm-mismatch crossings clean
 
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.benches.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 all: dc
 
@@ -81,10 +81,11 @@ test-gates: build/loop_logic_gates.v
 # each block's shortest bench at the corner crossings, one ngspice a core, not in ci
 CROSSING_BENCHES := bias_startup settle stability cm_startup offset boot trim
 CROSSING_CORNERS := ff_hot_lowv,ss_hot_highv,sf,fs,ss_cold_bcs,ff_hot_wcs
+CROSSING_JOBS ?= $(shell nproc)
 
 crossings: setup logic
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
-		-j $$(nproc) --out build/crossings; \
+		-j $(CROSSING_JOBS) --out build/crossings; \
 	$(PYTHON) -m scileak.crossings build/crossings doc/crossings.rst
 
 clean:

@@ -15,7 +15,7 @@ xbias vdd 0 refp refn vbn vbp bias
 
 * one ota nmos as load, so the delivered current is watched too
 vload load 0 0.6
-XMload load vbn 0 0 sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMload load vbn 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
 .tran 5n 50u
 .control

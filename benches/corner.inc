@@ -2,10 +2,7 @@
 
 .param tclk=976.5625n
 
-* code for beta1 = 1 from the trim bench with the chopper running: 16 at ss_cold, 18 at tt and
-* 19 at ff_hot. The locked corners can't carry a param of their own, so they are told apart by the
-* supply here, and every other corner sets code itself.
-.param code={vdd < 1.14 ? 16 : (vdd > 1.26 ? 19 : 18)}
+* code: from benches/code.inc at the locked corners, from the corner params elsewhere
 .csparam trim_code={code}
 
 .subckt trimcode vdd c0 c1 c2 c3 c4 c5

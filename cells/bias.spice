@@ -7,13 +7,12 @@ XR1 src vss vss rppd w=0.5u l=300u b=0 m=1  ; 0.55 uA core
 XM3 pg pg vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long for mirror accuracy
 XM4 vbn pg vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* replica inverter, two copies of an ota1 side
+* replica inverter, one ota1 side with the same fingers
 * vbp is servoed so that the replica output sits at the output common mode, which gives the
-* loads their own drain bias and takes their dibl out of the common-mode level.
-XM5 rep vbn vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XM6 rep vbn vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XM7 rep vbp vdd vdd sg13_lv_pmos w=6.9u l=0.3u as=2.346p ad=2.346p ps=14.48u pd=14.48u
-XM8 rep vbp vdd vdd sg13_lv_pmos w=6.9u l=0.3u as=2.346p ad=2.346p ps=14.48u pd=14.48u
+* loads their own drain bias and takes their dibl out of the common-mode level. the finger width
+* sets the threshold (narrow-width effect), so it stays that of an ota1 side.
+XM5 rep vbn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XM7 rep vbp vdd vdd sg13_lv_pmos w=13.8u l=0.3u ng=2 as=4.692p ad=2.622p ps=28.96u pd=14.56u
 
 * mean of the references
 XR2 refp mid vss rppd w=0.5u l=300u b=0 m=1

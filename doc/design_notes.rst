@@ -780,13 +780,23 @@ Progress of the whole run
 Output common mode after the first integrator's scaling
    With the load-bias servo and the chopper, the start-up bench's final common mode sat 2.4 mV
    (integ1) and 0.7 mV (integ2) from the mean of the references at tt. After the first
-   integrator was scaled by two it sits 13.7 and 13.0 mV off at tt, 15.0 and 15.8 mV at ss_cold
-   and 13.6 and 12.9 mV at ff_hot (``.ci/run`` of the release), and both OTAs draw about a
-   quarter more current than their sizes give, so the shared bias levels have moved. Doubling the bias block's reservoirs (300 fF
-   on vbn, 2 pF on vbp) changed neither offset by more than 0.4 mV, so the cause is not the
-   ripple of the refresh kicks. The cause is not found yet. Both start-up rows hold (18 to 19 and
-   22 to 24 cycles), and the margin to the bench's 30 mV criterion is 14 mV, against 1.1 mV before
-   the servo.
+   integrator was scaled by two it sat 13.7 and 13.0 mV low at tt, 15.0 and 15.8 mV at ss_cold
+   and 13.6 and 12.9 mV at ff_hot, and ota1 drew 12.9 uA at tt where its sizes give about 10.
+   Doubling the bias block's reservoirs changed neither offset by more than 0.4 mV.
+
+   Cause: the scaling widened ota1's devices from 2.5 and 6.9 um to 5 and 13.8 um, while the
+   replica inverter that sets vbp stayed two 2.5 and 6.9 um copies. The kit's threshold depends
+   on the finger width (narrow-width effect), so at the same vbn an ota1 side carried about a
+   quarter more than the replica. A one-front-end copy of the start-up deck at tt (scratch, 26
+   cycles) showed ota1's gates on vbn to within 1 mV, the replica on the references' mean to
+   0.2 mV, and the common-mode feedback holding gp 14.4 mV below vbp to carry the extra
+   current, which sets the output common mode 14.4 mV low by its charge balance. integ2 follows,
+   since its summing node takes up integ1's output common mode.
+
+   Fix: each ota1 device is two fingers (ng=2) of the replica's width, and the replica is one
+   ota1 side with the same fingers. ``signoff sim ... cm_startup`` at tt, ss_cold and ff_hot
+   (schematic) then gave 4.7 and 1.5 mV, 3.3 and 1.3 mV, and 2.8 and 1.6 mV, with ota1 at 9.9,
+   7.4 and 14.1 uA and start-ups of 18 to 19 and 22 to 24 cycles.
 
 Time step too small in the stability and trim benches
    On the scaled first integrator with the chopper, the stability bench stopped at ss_cold 17 ns

@@ -125,16 +125,16 @@ with the packages in `requirements.txt`.
 | `make test` | the product code's tests (Python, RTL, gate-level), then `signoff run` on every configuration in `signoff/` except the crossings, then prints `signoff/pending` |
 | `make trim-mismatch` | the trim bench over 20 mismatch seeds at tt and the spread of its figures (about 150 CPU minutes, not in CI) |
 | `make cm-mismatch` | the start-up bench over 20 mismatch seeds at ff_hot and ss_cold and the worst offset and start-up of each integrator (about 6 CPU hours, not in CI; `CM_CORNERS` and `CM_SAMPLES` narrow it) |
-| `make crossings` | each block's shortest bench at the corners where the specification's ranges cross (`signoff/crossings.toml`), written to `doc/crossings.rst` (not in CI) |
+| `make crossings` | each block's shortest bench at the corners where the specification's ranges cross (`signoff/crossings.toml`), written to `doc/crossings.rst` (about 6 CPU hours, not in CI; `CROSSING_JOBS` sets the runs at once) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `modulator.spice` wires them |
-| `benches/` | ngspice testbenches read by signoff, and `corner.inc` with the clock period, the corner's trim code and the step limiters that they share |
+| `benches/` | ngspice testbenches read by signoff, `corner.inc` with the clock period, the trim code's bits and the step limiters that they share, and `code.inc` with the locked corners' trim codes |
 | `rtl/` | loop logic in SystemVerilog, its Yosys script and the SPICE writer for the synthesised netlist |
 | `scileak/` | measurements that the benches run after ngspice (sinc2 mean, settling and phase timing, trim fit, second-integrator pole fit, loop gain and margins, noise estimate and its refresh referral, chopper residual, terminal-pair stress, start-up spread over mismatch, area estimate, crossings table) |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the locked limits, the cells, benches and project rows (`scileak.benches.toml`), the configuration for CI (`scileak.toml`, with the locked corners' trim codes and the planted fault), the crossings with their own trim codes, and the open items |
 | `tests/` | tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and the generated table of the corner crossings |
