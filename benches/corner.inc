@@ -15,11 +15,11 @@ ec5 c5 0 vdd 0 {floor(code/32)}
 .ends
 
 * step limiter, connected to nothing
-* its corners keep the steps under about 0.3 ns for 18 ns after each rising clk edge (p2 falls,
-* then p1e and p1 rise and clock the flip-flops) and from 0.3 ns before to 17.1 ns after each
-* falling edge (p1e falls, the comparators fire, p1 falls, p2 rises and the dac switches). A long
-* step into any of these edges makes newton diverge in the kit's mos model and stops the run with
-* 'timestep too small'. Move the windows with any change to clkgen's delays.
+* its corners keep the steps under about 0.3 ns from 0.3 ns before to 18 ns after each rising clk
+* edge (p2 falls, then p1e and p1 rise and clock the flip-flops) and from 0.3 ns before to 17.1 ns
+* after each falling edge (p1e falls, the comparators fire, p1 falls, p2 rises and the dac
+* switches). A long step into any of these edges makes newton diverge in the kit's mos model and
+* stops the run with 'timestep too small'. Move the windows with any change to clkgen's delays.
 .subckt steplimit start=0
 vstep stp 0 pwl(0.0n 0 0.6n 1 1.2n 0 1.8n 1 2.4n 0 3.0n 1 3.6n 0 4.2n 1 4.8n 0 5.4n 1 6.0n 0
 + 6.6n 1 7.2n 0 7.8n 1 8.4n 0 9.0n 1 9.6n 0 10.2n 1 10.8n 0 11.4n 1 12.0n 0 12.6n 1 13.2n 0
@@ -30,7 +30,7 @@ vstep stp 0 pwl(0.0n 0 0.6n 1 1.2n 0 1.8n 1 2.4n 0 3.0n 1 3.6n 0 4.2n 1 4.8n 0 5
 + {0.48*tclk+9.3n} 1 {0.48*tclk+9.9n} 0 {0.48*tclk+10.5n} 1 {0.48*tclk+11.1n} 0
 + {0.48*tclk+11.7n} 1 {0.48*tclk+12.3n} 0 {0.48*tclk+12.9n} 1 {0.48*tclk+13.5n} 0
 + {0.48*tclk+14.1n} 1 {0.48*tclk+14.7n} 0 {0.48*tclk+15.3n} 1 {0.48*tclk+15.9n} 0
-+ {0.48*tclk+16.5n} 1 {0.48*tclk+17.1n} 0 {tclk} 0) r=0 td={start}
++ {0.48*tclk+16.5n} 1 {0.48*tclk+17.1n} 0 {tclk-0.6n} 0 {tclk-0.3n} 1 {tclk} 0) r=0 td={start}
 rstep stp 0 1meg
 .ends
 
