@@ -1,10 +1,11 @@
 import os
 import sys
 
-from .measure import MeasureError, read_wrdata, sample_codes, sinc2_mean, mean_error_pct
+from .measure import MeasureError, read_wrdata, run_counts, sample_codes, sinc2_mean, mean_error_pct
 
 CYCLES = 192
 WINDOW = 128
+PERIOD = 976.5625e-9
 
 
 def main():
@@ -22,6 +23,12 @@ def main():
         if len(codes) != CYCLES:
             raise MeasureError(f"{len(codes)} codes, the run has {CYCLES} cycles")
         mean = sinc2_mean(codes[-WINDOW:])
+        # the run's cost in clock periods, supply ramp included, from ngspice's own counts
+        with open(os.path.join(folder, "run.log")) as log:
+            cost = run_counts(log.read(), time[-1] / PERIOD)
+    except OSError as error:
+        print(f"dcpost: cannot read the run's log: {error.strerror}", file=sys.stderr)
+        return 1
     except MeasureError as error:
         print(f"dcpost: {error}", file=sys.stderr)
         return 1
@@ -30,6 +37,9 @@ def main():
         out.write(" ".join(map(str, codes)) + "\n")
     print(f"mean_fs = {mean:.6f}")
     print(f"mean_error_pct = {mean_error_pct(mean, expected):.4f}")
+    print(f"points_per_cycle = {cost['points']:.1f}")
+    print(f"iterations_per_cycle = {cost['iterations']:.1f}")
+    print(f"rejected_pct = {cost['rejected_pct']:.1f}")
     return 0
 
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 LEVELS = np.array([-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0])
@@ -196,3 +198,31 @@ def delays_after(time, reference, signal, threshold, rising=True):
     index = np.searchsorted(marks, edges) - 1
     kept = index >= 0
     return edges[kept] - marks[index[kept]], kinds[index[kept]]
+
+
+RUN_COUNTS = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def run_counts(text, periods):
+    """Accepted and rejected time points and Newton iterations a clock period, from ngspice's rusage in a log.
+
+    Each count must stand once, as ngspice 45 prints it."""
+    if not periods > 0:
+        raise MeasureError(f"the run spans {periods} clock periods")
+    counts = {}
+    for key, label in RUN_COUNTS.items():
+        found = re.findall(rf"^{label} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"the log prints '{label}' {len(found)} times, not once")
+        try:
+            value = int(found[0])
+        except ValueError:
+            raise MeasureError(f"'{label} = {found[0]}' is not a count") from None
+        if value < 0:
+            raise MeasureError(f"'{label} = {value}' is negative")
+        counts[key] = value
+    if counts["accepted"] == 0:
+        raise MeasureError("the run accepted no time point")
+    return {"points": counts["accepted"] / periods,
+            "iterations": counts["iterations"] / periods,
+            "rejected_pct": 100.0 * counts["rejected"] / (counts["accepted"] + counts["rejected"])}

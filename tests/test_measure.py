@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from scileak.measure import (LEVELS, MeasureError, delays_after, mean_error_pct, read_table, read_wrdata, rising_edges,
-                             sample_codes, sinc2_mean, sinc2_weights, transition_times)
+                             run_counts, sample_codes, sinc2_mean, sinc2_weights, transition_times)
 from scileak.plots import read_codes
 
 CASES = Path(__file__).parent / "cases"
@@ -115,10 +115,20 @@ def test_bad_files_fail(name, words):
         read_wrdata(CASES / name, 3)
 
 
-def write_run(folder, codes, vdd=1.2):
+RUSAGE = """Total iterations = {iterations}
+Transient iterations = {iterations}
+Accepted timepoints = {accepted}
+Rejected timepoints = {rejected}
+Transient iterations for the last time point = 0
+"""
+
+
+def write_run(folder, codes, vdd=1.2, accepted=60000, rejected=10000, iterations=240000):
     time, clock, bits = waveform(codes, vdd=vdd)
     table = np.column_stack([time, clock, time, bits[0], time, bits[1]])
     np.savetxt(folder / "dout.txt", table)
+    (folder / "run.log").write_text(RUSAGE.format(accepted=accepted, rejected=rejected, iterations=iterations))
+    return time[-1] / 976.5625e-9
 
 
 def run_post(folder, xin, vdd="1.2"):
@@ -135,6 +145,66 @@ def test_post_prints_error_of_a_run(tmp_path):
     assert float(values["mean_error_pct"]) < 0.2
     expected, codes = read_codes(tmp_path / "codes.txt")
     assert expected == 0.25 and list(codes) == second_order_codes(0.25)
+
+
+def test_post_prints_the_cost_a_clock_period(tmp_path):
+    periods = write_run(tmp_path, second_order_codes(0.25), accepted=60000, rejected=15000, iterations=240000)
+    done = run_post(tmp_path, 0.25)
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(values["points_per_cycle"]) == pytest.approx(60000 / periods, abs=0.1)
+    assert float(values["iterations_per_cycle"]) == pytest.approx(240000 / periods, abs=0.1)
+    assert float(values["rejected_pct"]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_post_fails_without_the_counts(tmp_path):
+    write_run(tmp_path, second_order_codes(0.25))
+    (tmp_path / "run.log").write_text("progress: cycle 16 of 192\n")
+    done = run_post(tmp_path, 0.25)
+    assert done.returncode != 0 and "Accepted timepoints" in done.stderr
+
+
+def test_post_fails_without_the_log(tmp_path):
+    write_run(tmp_path, second_order_codes(0.25))
+    (tmp_path / "run.log").unlink()
+    done = run_post(tmp_path, 0.25)
+    assert done.returncode != 0 and "log" in done.stderr
+
+
+def test_counts_of_a_whole_run():
+    cost = run_counts((CASES / "rusage_dc.log").read_text(), 193.0)
+    assert cost["points"] == pytest.approx(110508 / 193.0)
+    assert cost["iterations"] == pytest.approx(479173 / 193.0)
+    assert cost["rejected_pct"] == pytest.approx(100 * 18047 / 128555)
+
+
+def test_counts_keep_accepted_and_rejected_apart():
+    text = RUSAGE.format(accepted=300, rejected=100, iterations=1000)
+    swapped = RUSAGE.format(accepted=100, rejected=300, iterations=1000)
+    assert run_counts(text, 1.0) == pytest.approx({"points": 300, "iterations": 1000, "rejected_pct": 25.0})
+    assert run_counts(swapped, 1.0) == pytest.approx({"points": 100, "iterations": 1000, "rejected_pct": 75.0})
+    assert run_counts(text, 2.0)["points"] == pytest.approx(150)
+
+
+SMALL_RUN = RUSAGE.format(accepted=300, rejected=100, iterations=1000)
+
+
+@pytest.mark.parametrize("text, words", [
+    (SMALL_RUN.replace("Accepted timepoints = 300", "Accepted timepoints = many"), "not a count"),
+    (SMALL_RUN.replace("Rejected timepoints = 100\n", ""), "Rejected timepoints"),
+    (SMALL_RUN + "Accepted timepoints = 300\n", "2 times"),
+    (SMALL_RUN.replace("Accepted timepoints = 300", "Accepted timepoints = 0"), "no time point"),
+    ("", "Accepted timepoints"),
+])
+def test_counts_fail_on_a_garbled_log(text, words):
+    with pytest.raises(MeasureError, match=words):
+        run_counts(text, 1.0)
+
+
+@pytest.mark.parametrize("periods", [0.0, -1.0, float("nan")])
+def test_counts_fail_without_periods(periods):
+    with pytest.raises(MeasureError):
+        run_counts(SMALL_RUN, periods)
 
 
 def test_post_catches_a_wrong_input(tmp_path):
