@@ -806,6 +806,14 @@ Time step too small in the stability and trim benches
    the largest step and 0.001 of a code, and its cost rose from about 400 to about 600 CPU s a
    corner.
 
+Time step too small at the rising clock edge
+   In the first full ``make cm-mismatch``, draw 14 at ss_cold stopped with 'timestep too small'
+   exactly at the rising clk edge of cycle 31 (30.273 us), and its figures were void. The limiter
+   had no corner before the rising edge, so a step of up to 20 ns could end on the clock's own
+   breakpoint. The limiter now has corners 0.6 and 0.3 ns before each rising edge, as before each
+   falling one. A scratch copy of that draw's deck with the new limiter ran to the end: 19 and 23
+   cycles, 5.7 and 13.2 mV. ``make cm-mismatch`` and ``make crossings`` were then rerun in full.
+
 Planted CMFB fault not counted by the stability bench
    With integ1's common-mode feedback reversed, u1 rails and ota1's loop gain stays between 0.03
    and 0.27 over the whole sweep, so no margin can be read. The bench then exited with an error,
