@@ -36,7 +36,7 @@ trim-mismatch: setup
 	signoff sim signoff/scileak.toml trim --corner tt --samples 20 --out build/signoff/trim_mismatch
 	$(PYTHON) -m scileak.trimspread build/signoff/trim_mismatch/spec/trim 20
 
-# common-mode start-up over 20 mismatch seeds, about 9 cpu minutes a run (6 cpu hours), outside the test target
+# common-mode start-up over 20 mismatch seeds, about 5 cpu minutes a run (4 cpu hours), outside the test target
 CM_CORNERS ?= ff_hot,ss_cold
 CM_SAMPLES ?= 20
 CM_JOBS ?= 2

@@ -345,7 +345,24 @@ Common mode under mismatch
    above. The worst integ1 offsets are 24.7 and 26.3 mV, and the means over the six draws are
    18.4 and 20.1 mV (ff_hot, integ1 and integ2) and 19.3 and 23.6 mV (ss_cold). The nominal
    offset of 13 to 16 mV since the scaling (entry below) takes most of the window, so the cause of
-   that shift must be found before the mismatch rows can hold. This is open.
+   that shift had to be found before the mismatch rows could hold.
+
+   With ota1's devices drawn as two fingers of the replica's width (entry below), ``make
+   cm-mismatch CM_JOBS=4`` ran all 20 draws at ff_hot and at ss_cold (schematic, after the
+   limiter's rising-edge corners). Every draw met both rows:
+
+   ===========================================  ==================  ==================
+   figure over 20 draws (worst, with its draw)  ff_hot              ss_cold
+   ===========================================  ==================  ==================
+   cycles1 (at most 32)                         18 (draw 1)         21 (draw 19)
+   cycles2 (at most 32)                         23 (draw 1)         25 (draw 19)
+   integ1 final common mode (mV, window 30)     17.0 (draw 18)      17.4 (draw 18)
+   integ2 final common mode (mV, window 30)     24.0 (draw 3)       24.1 (draw 8)
+   mean offset, integ1 / integ2 (mV)            8.2 / 14.9          8.2 / 15.1
+   ===========================================  ==================  ==================
+
+   integ2 keeps the smaller margin, 6 mV to the bench's window, since its summing node takes up
+   integ1's output common mode as well as its own offset.
 
 Second integrator's pole
    ota2's gain of 13.0, 15.0 and 11.9 (tt, ss_cold, ff_hot) gave beta2 = 0.935 at ff_hot, which
@@ -823,3 +840,13 @@ Planted CMFB fault not counted by the stability bench
    that margin's row fails for want of a figure, and exits with an error only when a simulation
    fails. The fault is aimed at the project's row ``ota1_cm_loop_gain`` (at least 8), which reads
    0.18 with the fault and 13.2 to 15.6 without it.
+
+Planted CMFB fault void at ff_hot
+   On the circuit with ota1's devices as two fingers, ``.ci/run`` failed at its fault stage: with
+   integ1's common-mode feedback reversed, the stability bench at ff_hot stopped with 'phase 1:
+   no level of u1n in the log'. Its log line read ``operating 1 u1n 1.301Note: Starting dynamic
+   gmin stepping``. ngspice's stdout to a file is block-buffered and its stderr is not, so the
+   railed circuit's gmin-stepping notes landed inside a line that the bench parses. The benches'
+   ngspice runs (``run_ngspice``) now keep stdout line-buffered (``stdbuf -oL``), as signoff does
+   for decks. A test echoes 600 lines with a message on stderr every 50 and checks each line
+   whole; it failed with the old call (597 of 600 whole) and passes with the new one.

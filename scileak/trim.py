@@ -443,7 +443,9 @@ def run_ngspice(folder, name, deck):
     with open(path, "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # stdout line-buffered, so a message on stderr can't land inside a line that is parsed
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
     text = open(os.path.join(folder, f"{name}.log")).read()
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {name}.sp")

@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -359,3 +361,18 @@ def test_spread_over_samples(tmp_path):
     (tmp_path / "tt_sample_1" / "figures.txt").write_text("code_unity = twenty\n")
     with pytest.raises(MeasureError):
         trimspread.read_figures(tmp_path / "tt_sample_1" / "figures.txt")
+
+
+def test_ngspice_lines_stay_whole_beside_stderr(tmp_path):
+    deck = (Path(__file__).parent / "cases" / "interleave.sp").read_text()
+    trim.run_ngspice(str(tmp_path), "interleave", deck)
+    lines = (tmp_path / "interleave.log").read_text().splitlines()
+    values = [line for line in lines if line.startswith("value ")]
+    assert len(values) == 600
+    assert all(line.split()[2] == "1.234567890123" for line in values)
+    assert sum("message on stderr" in line for line in lines) == 12
+
+
+def test_ngspice_failure_is_an_error(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.run_ngspice(str(tmp_path), "broken", "broken deck\nr1 a 0\n.tran 1n 10n\n.end\n")

@@ -84,8 +84,6 @@ Everything that is unmet or not built yet, as `signoff/pending` lists it.
 | cal_engine, fault-logic | not built: the calibration engine |
 | model, fault-model-circuit | not built: the model |
 | cal-wiring-run, cal-dither-subtraction, model-mismatch-draws | not built: review cases R1, R2 and R4 |
-| cm-mismatch | unmet: with 6 of 20 seeds at ff_hot and ss_cold, one draw a corner ends integ2's common mode 31.8 and 37.9 mV off (cycles2 35 against 32); doc/design_notes.rst, "Common mode under mismatch" |
-| corner-crossings | not rerun on this circuit; the crossings' own trim codes are not set |
 
 ### CPU time of the whole run
 
@@ -124,8 +122,8 @@ with the packages in `requirements.txt`.
 | `make` | installs the Python packages, synthesises the loop logic and runs the whole modulator at tt, printing its progress every 16 cycles and then the sinc2 mean and the supply current |
 | `make test` | the product code's tests (Python, RTL, gate-level), then `signoff run` on every configuration in `signoff/` except the crossings, then prints `signoff/pending` |
 | `make trim-mismatch` | the trim bench over 20 mismatch seeds at tt and the spread of its figures (about 150 CPU minutes, not in CI) |
-| `make cm-mismatch` | the start-up bench over 20 mismatch seeds at ff_hot and ss_cold and the worst offset and start-up of each integrator (about 6 CPU hours, not in CI; `CM_CORNERS` and `CM_SAMPLES` narrow it) |
-| `make crossings` | each block's shortest bench at the corners where the specification's ranges cross (`signoff/crossings.toml`), written to `doc/crossings.rst` (about 6 CPU hours, not in CI; `CROSSING_JOBS` sets the runs at once) |
+| `make cm-mismatch` | the start-up bench over 20 mismatch seeds at ff_hot and ss_cold and the worst offset and start-up of each integrator (about 4 CPU hours, not in CI; `CM_CORNERS` and `CM_SAMPLES` narrow it, `CM_JOBS` sets the runs at once) |
+| `make crossings` | each block's shortest bench at the corners where the specification's ranges cross (`signoff/crossings.toml`), written to `doc/crossings.rst` (about 2 CPU hours, not in CI; `CROSSING_JOBS` sets the runs at once) |
 
 ## Layout of the repository
 
