@@ -75,19 +75,19 @@ area estimate                  about 0.022 mm2 for the analog cells without rout
                                integrator
 =============================  ================================================================
 
-The transistor runs hold trim codes 16, 18 and 19 at ss_cold, tt and ff_hot, the trim bench's
-code for beta1 = 1 with the chopper running (characteristics below) rounded. With the chopper
-held the code at tt is 15.7 (trim bench on the circuit before the scaling). The bench reads each
-code after a push of u1, and the chopper leaves a slow state in ota1 after a push that lowers the
-apparent pole by about 0.008 and decays by 0.94 a cycle, so the code read may be about one code
-high. The 20 mismatch draws at tt (``make trim-mismatch``) were made on
-the circuit before the chopper and the scaling.
+The transistor runs hold trim codes 15, 17 and 19 at ss_cold, tt and ff_hot
+(``benches/code.inc``), the trim bench's code for beta1 = 1 with the chopper running
+(characteristics below) rounded. Each corner crossing holds its own code, its trim run's rounded
+(``signoff/crossings.toml``, ``doc/crossings.rst``). The bench reads each code after a push of u1,
+and the chopper leaves a slow state in ota1 after a push that lowers the apparent pole by about
+0.008 and decays by 0.94 a cycle, so the code read may be about one code high. The 20 mismatch
+draws at tt (``make trim-mismatch``) were made on the circuit before the chopper and the scaling.
 
 Characteristics
 ---------------
 
 Every figure below comes from schematic simulation with the kit's wire-load estimates, made by
-``.ci/run`` (``signoff run signoff/scileak.toml``) on a clean clone of commit faa266a. No block is
+``.ci/run`` (``signoff run signoff/scileak.toml``) on a clean clone of commit 0e835a1. No block is
 drawn yet, so no figure comes from an extracted layout. The rows of the whole modulator
 (dc_mean_error, dc_transfer, supply_current) are in the table of whole runs below, and items
 still open are listed in the next section.
@@ -95,45 +95,45 @@ still open are listed in the next section.
 =====================================================================  ==============  ==============  ==============  ==============================
 characteristic (schematic)                                             tt              ss_cold         ff_hot          limit
 =====================================================================  ==============  ==============  ==============  ==============================
-integ1_settling (ns)                                                   127.7           144.4           104.0           at most 400
+integ1_settling (ns)                                                   155.3           182.5           122.7           at most 400
 comparator_offset, mean +- 3 sigma (mV, 20 seeds)                      -6.9 to 9.7                                     within +-40
-ota1_phase_margin, worse phase (deg)                                   97.16           97.25           97.33           at least 60
-ota2_phase_margin, worse phase (deg)                                   95.27           95.35           95.31           at least 60
-ota1_cm_margin (deg), own row                                          96.13           96.33           96.26           at least 60
-ota2_cm_margin (deg), own row                                          95.44           97.23           95.30           at least 60
+ota1_phase_margin, worse phase (deg)                                   96.67           96.28           96.96           at least 60
+ota2_phase_margin, worse phase (deg)                                   94.83           94.53           95.00           at least 60
+ota1_cm_margin (deg), own row                                          95.49           95.15           95.72           at least 60
+ota2_cm_margin (deg), own row                                          94.46           95.00           94.62           at least 60
 cmfb1_startup (cycles)                                                 18              19              18              at most 32
-cmfb2_startup (cycles)                                                 22              24              23              at most 32
-bias_startup (us)                                                      4.870           5.236           4.902           at most 20
-trim_step                                                              0.00194         0.0023          0.00242         at most 0.004
-ota1_cm_loop_gain, own row                                             14.09           15.62           13.16           at least 8
-ota2_cm_loop_gain, own row                                             23.86           26.69           21.19           at least 8
-noise_total, estimate (dBFS), own row                                  -85.49          -86.29          -83.49          at most -83
-noise_flicker, estimate (dBFS), own row                                -96.61          -97.09          -96.10          at most -90
-refresh_referral (%), own row                                          1.040           1.090           1.290           -5 to 5
-chopper_residual (mV a cycle), own row                                 -0.00917        -0.00937        -0.0139         -0.1 to 0.1
+cmfb2_startup (cycles)                                                 22              24              22              at most 32
+bias_startup (us)                                                      4.871           5.198           4.902           at most 20
+trim_step                                                              0.00201         0.00241         0.00235         at most 0.004
+ota1_cm_loop_gain, own row                                             15.13           16.91           14.06           at least 8
+ota2_cm_loop_gain, own row                                             24.31           27.30           21.55           at least 8
+noise_total, estimate (dBFS), own row                                  -85.52          -86.36          -83.50          at most -83
+noise_flicker, estimate (dBFS), own row                                -96.70          -97.27          -96.15          at most -90
+refresh_referral (%), own row                                          0.9800          0.9800          1.330           -5 to 5
+chopper_residual (mV a cycle), own row                                 -0.0108         -0.0106         -0.0066         -0.1 to 0.1
 integ2_pole, own row                                                   0.9806          0.9819          0.9791          at least 0.97
 bootswitch_stress (V), own row                                         1.247           1.115           1.405           at most 1.6
-in-band thermal noise, estimate (dBFS)                                 -85.84          -86.67          -83.74          -84 aimed at, missed at ff_hot
-ota1 flicker without the chopper, estimate (dBFS)                      -77.06          -77.30          -76.68
-ota1 phase 1 / phase 2 unity gain (MHz)                                22.32 / 7.275   21.34 / 5.489   27.14 / 9.562
-ota2 phase 1 / phase 2 unity gain (MHz)                                9.379 / 6.103   7.253 / 4.314   13.41 / 8.695
-ota1 / ota2 low-frequency loop gain, phase 2                           10.29 / 13.82   11.58 / 15.71   9.701 / 12.11
-final common mode off the mean of refp and refn, integ1 / integ2 (mV)  13.67 / 13.04   14.96 / 15.81   13.61 / 12.94   at most 30
-OTA1 / OTA2 current (uA)                                               12.88 / 2.515   10.28 / 2.564   17.34 / 3.297
+in-band thermal noise, estimate (dBFS)                                 -85.87          -86.73          -83.74          -84 aimed at, missed at ff_hot
+ota1 flicker without the chopper, estimate (dBFS)                      -77.12          -77.46          -76.69
+ota1 phase 1 / phase 2 unity gain (MHz)                                17.74 / 5.805   13.07 / 4.072   22.66 / 8.024
+ota2 phase 1 / phase 2 unity gain (MHz)                                7.194 / 4.719   4.504 / 2.944   11.00 / 7.149
+ota1 / ota2 low-frequency loop gain, phase 2                           10.65 / 14.23   12.19 / 16.32   9.931 / 12.43
+final common mode off the mean of refp and refn, integ1 / integ2 (mV)  4.247 / 1.510   2.752 / 1.219   2.874 / 1.688   at most 30
+OTA1 / OTA2 current (uA)                                               9.944 / 2.043   7.440 / 2.098   14.12 / 2.727
 bias block current (uA)                                                6.441           4.709           9.056
 phase 2 width (ns)                                                     499.7           497.9           500.2           at least 420
 non-overlap, shortest (ns)                                             8.010           9.800           7.440           5 to 15
 early-phase lead, shortest (ns)                                        2.730           3.380           2.460
 slowest clkgen edge, 10-90% (ns)                                       2.610           2.820           2.700
-lowest summing-node level (V)                                          0.0490          0.0540          0.0510
-beta1 at code 0 / 63                                                   0.9692 / 1.078  0.9722 / 1.082  0.9669 / 1.074
-trim code for beta1 = 1                                                17.80           15.98           19.09
-a1                                                                     0.4276          0.4312          0.4255
-beta1 at 0.06 and 0.36 VR of u1, difference                            0.000104        0.000544        9.28e-05
+lowest summing-node level (V)                                          0.0470          0.0520          0.0500
+beta1 at code 0 / 63                                                   0.9702 / 1.079  0.9733 / 1.084  0.9678 / 1.076
+trim code for beta1 = 1                                                17.17           15.17           18.61
+a1                                                                     0.4290          0.4328          0.4266
+beta1 at 0.06 and 0.36 VR of u1, difference                            0.000413        0.000368        0.000134
 a2                                                                     0.6654          0.6679          0.6683
-ota2 gain from the clocked record                                      37.29           40.38           35.57
-chopper held, change of u1 a cycle from 5 mV (mV)                      2.454           2.403           2.498
-chopper running, fs/2 part from 5 mV (mV)                              5.928           5.932           5.942
+ota2 gain from the clocked record                                      37.29           40.38           35.58
+chopper held, change of u1 a cycle from 5 mV (mV)                      2.425           2.381           2.523
+chopper running, fs/2 part from 5 mV (mV)                              5.932           5.937           5.950
 =====================================================================  ==============  ==============  ==============  ==============================
 
 The noise is an estimate from .noise of the integrators held in phase 2 and from kT/C of every
@@ -147,12 +147,12 @@ The whole-modulator runs (bench dc, 192 cycles) gave:
 ================  ==========  ============  ===========  =========  =========
 run               sinc2 mean  error (% FS)  supply (uA)  refp (uA)  refn (uA)
 ================  ==========  ============  ===========  =========  =========
-tt, 0.25 FS       0.250163    0.0163        24.05        2.83       -2.87
-tt, -0.6 FS       -0.600423   0.0423        23.92        2.65       -2.69
-tt, 0 FS          -0.000163   0.0163        23.96        2.87       -2.91
-tt, +0.6 FS       0.600260    0.0260        23.90        2.65       -2.69
-ss_cold, 0.25 FS  0.250000    0.0000        18.82        2.76       -2.78
-ff_hot, 0.25 FS   0.250000    0.0000        32.85        2.94       -3.01
+tt, 0.25 FS       0.250326    0.0326        20.36        2.83       -2.87
+tt, -0.6 FS       -0.600423   0.0423        20.25        2.64       -2.69
+tt, 0 FS          -0.000163   0.0163        20.28        2.87       -2.91
+tt, +0.6 FS       0.600423    0.0423        20.24        2.64       -2.69
+ss_cold, 0.25 FS  0.250326    0.0326        15.23        2.75       -2.78
+ff_hot, 0.25 FS   0.250000    0.0000        28.79        2.93       -3.01
 ================  ==========  ============  ===========  =========  =========
 
 The sinc2 mean is taken over the last 128 of the 192 codes, and the currents are averages over
@@ -176,12 +176,6 @@ cal_engine, fault-logic                                not built: the calibratio
 model, fault-model-circuit                             not built: the model
 cal-wiring-run, cal-dither-subtraction,                not built: review cases R1, R2 and R4
 model-mismatch-draws
-cm-mismatch                                            unmet: with 6 of 20 seeds at ff_hot and
-                                                       ss_cold, one draw a corner ends integ2's
-                                                       common mode 31.8 and 37.9 mV off (cycles2
-                                                       35 against 32)
-corner-crossings                                       not rerun on this circuit; the crossings'
-                                                       own trim codes are not set
 =====================================================  ==========================================
 
 Plots

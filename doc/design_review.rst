@@ -257,7 +257,7 @@ The circuit after the first review's repairs was reviewed again by reading the c
 stability, noise, boot and start-up benches, with single-device .noise runs of ota1, a start-up run
 with a one-sigma weaker ota2 pair at ff_hot and a loop simulation of the architecture's equations.
 Each row gives the failing case, its severity, the fix, and the bench or test that covers it with
-its figure from the ``.ci/run`` of commit faa266a (schematic, tt, ss_cold and ff_hot unless stated).
+its figure from the ``.ci/run`` of commit 0e835a1 (schematic, tt, ss_cold and ff_hot unless stated).
 
 .. list-table::
    :header-rows: 1
@@ -276,11 +276,11 @@ its figure from the ``.ci/run`` of commit faa266a (schematic, tt, ss_cold and ff
      - ota1 is chopped at fs/2. Cross switches at the level shifts and transmission gates at the
        drains swap the two inverters every cycle, the gate refresh is steered to the inverter on
        its side, and a flip-flop in the loop logic, cleared by reset, drives the chopper.
-     - noise bench: flicker -96.61, -97.09 and
-       -96.10 dBFS (row ``noise_flicker``, an estimate from .noise). chop
-       bench, 5 mV in series with one gate: -0.00917 mV a cycle at DC and
-       5.928 mV at fs/2 with the chopper running, 2.454 and
-       0.0005 mV held, at tt (row ``chopper_residual``). The chopper leaves a
+     - noise bench: flicker -96.70, -97.27 and
+       -96.15 dBFS (row ``noise_flicker``, an estimate from .noise). chop
+       bench, 5 mV in series with one gate: -0.0108 mV a cycle at DC and
+       5.932 mV at fs/2 with the chopper running, 2.425 and
+       0.000501 mV held, at tt (row ``chopper_residual``). The chopper leaves a
        slow state after a push of u1 (0.94 a cycle), which the trim bench's sweep now averages
        over every code; its effect on the loop is for the model to measure.
    * - D2
@@ -291,11 +291,11 @@ its figure from the ``.ci/run`` of commit faa266a (schematic, tt, ss_cold and ff
      - The estimate refers the top-plate node's whole kT/C and the refresh node's, whose charge is
        worth the whole top-plate node over the refresh capacitor. The first integrator and ota1
        were scaled by two.
-     - kick bench: a refresh-node kick moves u1 2.096 times as much as the same
-       top-plate kick, 1.040% from the capacitor ratio at tt (row
-       ``refresh_referral``). noise bench: thermal -85.84,
-       -86.67 and -83.74 dBFS, total
-       -85.49, -86.29 and -83.49 dBFS (row
+     - kick bench: a refresh-node kick moves u1 2.091 times as much as the same
+       top-plate kick, 0.9800% from the capacitor ratio at tt (row
+       ``refresh_referral``). noise bench: thermal -85.87,
+       -86.73 and -83.74 dBFS, total
+       -85.52, -86.36 and -83.50 dBFS (row
        ``noise_total``). ff_hot misses the -84 dBFS thermal aimed at by 0.3 dB.
    * - D3
      - beta2 of 0.935 at ff_hot and adder weights for a1 = 0.4 gave 77.4 dB SQNR in the loop
@@ -322,9 +322,9 @@ its figure from the ``.ci/run`` of commit faa266a (schematic, tt, ss_cold and ff
        ahead of its chopper), differential and common mode, in both held phases, at the operating
        point that the clocked transient left, with the real adders and comparators as load. A
        margin that cannot be resolved fails. The planted CMFB fault is caught by ``ota1_cm_margin``.
-     - stability bench: ota1 97.16, 97.25 and
-       97.33 degrees, ota2 95.27, 95.35
-       and 95.31, common mode at least 95.3 degrees.
+     - stability bench: ota1 96.67, 96.28 and
+       96.96 degrees, ota2 94.83, 94.53
+       and 95.00, common mode at least 94.5 degrees.
        ``tests/test_stability.py`` holds the synthetic 30-degree loop, which fails the row.
    * - D6
      - A one-sigma weaker ota2 pair at ff_hot left the output common mode 35.7 mV off and
@@ -334,10 +334,10 @@ its figure from the ``.ci/run`` of commit faa266a (schematic, tt, ss_cold and ff
        ``make cm-mismatch`` runs the start-up bench over 20 mismatch seeds at ff_hot and ss_cold.
      - start-up bench: 18 / 22,
        19 / 24 and 18
-       / 23 cycles, final common mode at most 15.8 mV off.
-       ``make cm-mismatch`` with 6 of its 20 seeds (design notes): one draw a corner ends integ2's
-       common mode 31.8 and 37.9 mV off at ff_hot and ss_cold, so cycles2 misses (35). Open
-       (``cm-mismatch`` in pending).
+       / 22 cycles, final common mode at most 4.2 mV off.
+       ``make cm-mismatch`` (20 draws at ff_hot and ss_cold, design notes): every draw met both
+       rows, at most 21 and 25 cycles, offsets at most 17.4 and 24.1 mV. The 14 mV nominal shift
+       after the scaling was the replica's finger width (design notes).
    * - D7
      - The bootstrapped switch was judged against vdd, while its boosted gate sat 2.13 V above
        the body for 461 ns a cycle at ff_hot with 0.9 V in, and the gate release device's drain
@@ -353,9 +353,11 @@ its figure from the ``.ci/run`` of commit faa266a (schematic, tt, ss_cold and ff
        were copied by hand, the documents did not mark unmet items, and ``make`` showed nothing
        for 45 minutes.
      - costs margin
-     - ``benches/corner.inc`` holds the clock period, the corner's trim code and the step
-       limiters for every bench, and the crossings table prints the code each run held. The README
-       and the datasheet carry a table of open items. ``make`` prints the whole run's progress
-       every 16 cycles from its log.
-     - Reading. ``make crossings`` has not been rerun on this circuit (``corner-crossings`` in
-       pending).
+     - ``benches/corner.inc`` holds the clock period, the trim code's bits and the step limiters
+       for every bench. The locked corners' codes are in ``benches/code.inc`` (told apart by the
+       supply, since a locked corner carries no param of its own), the crossings' in
+       ``signoff/crossings.toml``, and the crossings table prints the code each run held. The
+       README and the datasheet carry a table of open items. ``make`` prints the whole run's
+       progress every 16 cycles from its log.
+     - Reading, and ``make crossings`` (``doc/crossings.rst``), where each crossing holds its own
+       code from ``signoff/crossings.toml`` and every row was met.

@@ -30,23 +30,23 @@ rotated by data-weighted averaging.
 
 The figures are in [doc/datasheet.rst](doc/datasheet.rst). They come from schematic simulation
 (the kit's wire-load estimates, no extracted layout), made by `.ci/run`
-(`signoff run signoff/scileak.toml`) on a clean clone of commit faa266a, whose verdict was
+(`signoff run signoff/scileak.toml`) on a clean clone of commit 0e835a1, whose verdict was
 SIGNOFF OPEN. Every row of the specification and every row of the project's own stands below with
 its state at the three corners.
 
 | row | limit | figures over the corners | state |
 |---|---|---|---|
-| dc_mean_error | at most 1 % FS | 0 to 0.0163 % FS | met at tt, ss_cold, ff_hot |
+| dc_mean_error | at most 1 % FS | 0 to 0.0326 % FS | met at tt, ss_cold, ff_hot |
 | dc_transfer | at most 1 % FS | 0.0163 to 0.0423 % FS | met at tt xin_fs=-0.6, tt xin_fs=0.0, tt xin_fs=0.6 |
-| supply_current | at most 60 uA | 24.05 uA | met at tt |
-| integ1_settling | at most 400 ns | 104 to 144.4 ns | met at tt, ss_cold, ff_hot |
+| supply_current | at most 60 uA | 20.36 uA | met at tt |
+| integ1_settling | at most 400 ns | 122.7 to 182.5 ns | met at tt, ss_cold, ff_hot |
 | comparator_offset | -40 to 40 mV | -6.906 to 9.675 mV | met at tt (mean and 3 sigma of 20 seeds) |
-| ota1_phase_margin | at least 60 deg | 97.16 to 97.33 deg | met at tt, ss_cold, ff_hot |
-| ota2_phase_margin | at least 60 deg | 95.27 to 95.35 deg | met at tt, ss_cold, ff_hot |
+| ota1_phase_margin | at least 60 deg | 96.28 to 96.96 deg | met at tt, ss_cold, ff_hot |
+| ota2_phase_margin | at least 60 deg | 94.53 to 95 deg | met at tt, ss_cold, ff_hot |
 | cmfb1_startup | at most 32 cycles | 18 to 19 cycles | met at tt, ss_cold, ff_hot |
 | cmfb2_startup | at most 32 cycles | 22 to 24 cycles | met at tt, ss_cold, ff_hot |
-| bias_startup | at most 20 us | 4.87 to 5.236 us | met at tt, ss_cold, ff_hot |
-| trim_step | at most 0.004 | 0.001943 to 0.002424 | met at tt, ss_cold, ff_hot |
+| bias_startup | at most 20 us | 4.871 to 5.198 us | met at tt, ss_cold, ff_hot |
+| trim_step | at most 0.004 | 0.002012 to 0.002409 | met at tt, ss_cold, ff_hot |
 | sndr | at least 72 dB |  | open, not built (pending) |
 | sndr_stretch | at least 75 dB |  | stretch, not built |
 | pole_error_from_0 | at most 0.005 |  | open, not built (pending) |
@@ -58,14 +58,14 @@ its state at the three corners.
 | flow_violations | at most 0 |  | open, not built (pending) |
 | flow_setup_slack | at least 0 ns |  | open, not built (pending) |
 | flow_hold_slack | at least 0 ns |  | open, not built (pending) |
-| ota1_cm_margin (own) | at least 60 deg | 96.13 to 96.33 deg | met at tt, ss_cold, ff_hot |
-| ota2_cm_margin (own) | at least 60 deg | 95.3 to 97.23 deg | met at tt, ss_cold, ff_hot |
-| ota1_cm_loop_gain (own) | at least 8 | 13.16 to 15.62 | met at tt, ss_cold, ff_hot |
-| ota2_cm_loop_gain (own) | at least 8 | 21.19 to 26.69 | met at tt, ss_cold, ff_hot |
-| noise_total (own) | at most -83 dBFS | -86.29 to -83.49 dBFS | met at tt, ss_cold, ff_hot |
-| noise_flicker (own) | at most -90 dBFS | -97.09 to -96.1 dBFS | met at tt, ss_cold, ff_hot |
-| refresh_referral (own) | -5 to 5 % | 1.04 to 1.29 % | met at tt, ss_cold, ff_hot |
-| chopper_residual (own) | -0.1 to 0.1 mV a cycle | -0.01391 to -0.009171 mV a cycle | met at tt, ss_cold, ff_hot |
+| ota1_cm_margin (own) | at least 60 deg | 95.15 to 95.72 deg | met at tt, ss_cold, ff_hot |
+| ota2_cm_margin (own) | at least 60 deg | 94.46 to 95 deg | met at tt, ss_cold, ff_hot |
+| ota1_cm_loop_gain (own) | at least 8 | 14.06 to 16.91 | met at tt, ss_cold, ff_hot |
+| ota2_cm_loop_gain (own) | at least 8 | 21.55 to 27.3 | met at tt, ss_cold, ff_hot |
+| noise_total (own) | at most -83 dBFS | -86.36 to -83.5 dBFS | met at tt, ss_cold, ff_hot |
+| noise_flicker (own) | at most -90 dBFS | -97.27 to -96.15 dBFS | met at tt, ss_cold, ff_hot |
+| refresh_referral (own) | -5 to 5 % | 0.98 to 1.33 % | met at tt, ss_cold, ff_hot |
+| chopper_residual (own) | -0.1 to 0.1 mV a cycle | -0.01084 to -0.006601 mV a cycle | met at tt, ss_cold, ff_hot |
 | integ2_pole (own) | at least 0.97 | 0.9791 to 0.9819 | met at tt, ss_cold, ff_hot |
 | bootswitch_stress (own) | at most 1.6 V | 1.115 to 1.405 V | met at tt, ss_cold, ff_hot |
 
@@ -87,35 +87,34 @@ Everything that is unmet or not built yet, as `signoff/pending` lists it.
 
 ### CPU time of the whole run
 
-The whole-modulator run has 811 MOSFETs (354 of them in the loop logic) and 214 MIM capacitors.
+The whole-modulator run has 809 MOSFETs (354 of them in the loop logic) and 214 MIM capacitors.
 The dc bench keeps the steps short around every edge of the clock phases and over the supply ramp,
 because a long step into such an edge makes ngspice stop with 'timestep too small'
-(doc/design_notes.rst). The figures below are a benchmark, not a test, from ngspice's own counts
-(`rusage`) over the run's 193 clock periods, supply ramp included, in the `.ci/run` named above
-(six runs at once on 8 cores, one thread each). The counts of points and iterations compare
-across machines, the minutes do not. Before this release a run had about 550 accepted points and
-2,400 Newton iterations a cycle (39 to 43 CPU minutes on the machine of that run).
+(doc/design_notes.rst). The bench prints its own cost from ngspice's counts (`rusage`) over the
+run's 193 clock periods, supply ramp included: `points_per_cycle`, `iterations_per_cycle` and
+`rejected_pct`. The table below is a benchmark, not a test, from the `.ci/run` named above (six
+runs at once on 8 cores, one thread each). The counts compare across machines, the minutes do not.
 
-| run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | accepted points a cycle | rejected | Newton iterations a cycle |
+| run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | points_per_cycle | rejected_pct | iterations_per_cycle |
 |---|---|---|---|---|
-| tt, 0.25 FS | 29.3 | 573 | 14% | 2483 |
-| tt, -0.6 FS | 28.7 | 566 | 14% | 2437 |
-| tt, 0 FS | 28.5 | 570 | 14% | 2448 |
-| tt, +0.6 FS | 28.3 | 565 | 14% | 2426 |
-| ss_cold, 0.25 FS | 28.8 | 574 | 14% | 2485 |
-| ff_hot, 0.25 FS | 29.6 | 580 | 14% | 2548 |
+| tt, 0.25 FS | 17.7 | 583 | 14% | 2489 |
+| tt, -0.6 FS | 17.6 | 579 | 13% | 2455 |
+| tt, 0 FS | 17.5 | 578 | 13% | 2446 |
+| tt, +0.6 FS | 17.7 | 578 | 13% | 2453 |
+| ss_cold, 0.25 FS | 17.7 | 585 | 14% | 2509 |
+| ff_hot, 0.25 FS | 17.8 | 589 | 14% | 2521 |
 
 `make` (target `dc`) runs the first of these, tt at 0.25 FS, and prints a progress line from the
 run's log every 16 cycles. A good run ends with `row dc_mean_error, met on the schematic` and
-`row supply_current, met on the schematic`, after about 29.3 CPU minutes.
+`row supply_current, met on the schematic`, after about 17.7 CPU minutes.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
 of the specification on the project's own benches. Only its last line SIGNOFF PASS means signed
 off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. It also needs
-ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys, Icarus Verilog, GNU make and Python 3
-with the packages in `requirements.txt`.
+ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys, Icarus Verilog, GNU make, `stdbuf`
+(GNU coreutils) and Python 3 with the packages in `requirements.txt`.
 
 | command | what it does |
 |---|---|
