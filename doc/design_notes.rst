@@ -850,3 +850,40 @@ Planted CMFB fault void at ff_hot
    ngspice runs (``run_ngspice``) now keep stdout line-buffered (``stdbuf -oL``), as signoff does
    for decks. A test echoes 600 lines with a message on stderr every 50 and checks each line
    whole; it failed with the old call (597 of 600 whole) and passes with the new one.
+
+Where the whole run's time points go
+   Scratch copies of the dc deck, 24 cycles at tt unless named (the supply ramp adds about one
+   period), counts from ngspice a period each, codes compared with the ``.ci/run`` of 0e835a1.
+   Rows marked (a) used the deck of faa266a with the current cells and code 18, and no corners
+   before the rising edge in the released limiter; the others used the deck of 0e835a1. In the
+   released limiter (a), 530 of the 568 accepted points a cycle lie in its two windows (0 to 20 ns
+   after the rising clk edge and 468 to 489 ns), about 40 elsewhere.
+
+   ==============================================  ==========================================
+   trial                                           result
+   ==============================================  ==========================================
+   limiter as released                             627 points, 2,576 iterations, same codes
+   no limiter (a)                                  stopped at the second rising clk edge
+   corners only before each rising edge (a)        stopped at cycle 2, 11.5 ns after the rising
+                                                   edge, where p1e and p1 clock the flip-flops
+   corners only before both edges (a)              stopped at cycle 22, 11.5 ns after the rising
+                                                   edge; 463 points, 2,523 iterations before it
+   windows at a corner every 1.2 ns                stopped at cycle 5, 11.6 ns after the rising
+                                                   edge
+   windows at a corner every 2.4 ns                ran at tt, ss_cold and ff_hot with the same
+                                                   codes: 490 to 503 points, 2,451 to 2,830
+                                                   iterations
+   rising window cut to 8.4 to 18.6 ns             600 points, 2,614 iterations, same codes
+   reltol 1e-3 (1e-4 in the project's options)     tt: 453 points, 1,675 iterations, same codes;
+                                                   with 2.4 ns corners it stopped 3.3 ns after
+                                                   the first falling edge. Over the first 80
+                                                   cycles of the six whole runs it stopped at
+                                                   ss_cold at cycle 2, moved the comparator
+                                                   inputs by up to 9.6 mV, and four runs left
+                                                   the released codes at cycles 20 to 78
+   ==============================================  ==========================================
+
+   Fewer limiter corners cut the points but not the Newton iterations, which stay near 2,500 a
+   period, and whether a sparser limiter survives depends on the corner and the cycle. The edges,
+   not the rest of the cycle, set the cost. reltol stays at 1e-4. None of these trials changed the
+   product.
