@@ -203,6 +203,14 @@ def delays_after(time, reference, signal, threshold, rising=True):
 RUN_COUNTS = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
 
 
+def printed_once(text, name, where="the log"):
+    """The value of the one line `name = value` in a log; none or several is an error."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{where} prints '{name}' {len(found)} times, not once")
+    return found[0]
+
+
 def run_counts(text, periods):
     """Accepted and rejected time points and Newton iterations a clock period, from ngspice's rusage in a log.
 
@@ -211,13 +219,11 @@ def run_counts(text, periods):
         raise MeasureError(f"the run spans {periods} clock periods")
     counts = {}
     for key, label in RUN_COUNTS.items():
-        found = re.findall(rf"^{label} = (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise MeasureError(f"the log prints '{label}' {len(found)} times, not once")
+        found = printed_once(text, label)
         try:
-            value = int(found[0])
+            value = int(found)
         except ValueError:
-            raise MeasureError(f"'{label} = {found[0]}' is not a count") from None
+            raise MeasureError(f"'{label} = {found}' is not a count") from None
         if value < 0:
             raise MeasureError(f"'{label} = {value}' is negative")
         counts[key] = value

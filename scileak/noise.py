@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, printed_once
 
 BOLTZMANN = 1.380649e-23
 CLOCK = 1.024e6
@@ -288,15 +288,13 @@ def trim_code(log):
         text = Path(log).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {log}: {error.strerror}") from None
-    codes = re.findall(r"^trim_code = (\S+)\s*$", text, re.M)
-    if len(codes) != 1:
-        raise MeasureError(f"{log} must print trim_code once, it prints it {len(codes)} times")
+    printed = printed_once(text, "trim_code", str(log))
     try:
-        code = float(codes[0])
+        code = float(printed)
     except ValueError:
-        raise MeasureError(f"{log}: trim_code {codes[0]} is not a number") from None
+        raise MeasureError(f"{log}: trim_code {printed} is not a number") from None
     if code != int(code) or not 0 <= code <= 63:
-        raise MeasureError(f"{log}: trim_code {codes[0]} is not a code from 0 to 63")
+        raise MeasureError(f"{log}: trim_code {printed} is not a code from 0 to 63")
     return int(code)
 
 
