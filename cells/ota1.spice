@@ -1,7 +1,7 @@
 .subckt ota1 vdd vss sump sumn topp topn outp outn vbn vbp refp refn p1 p1b p2 p2b ch chb
 
 * inverters a (gnp, da) and b (gnn, db), a on the p side while ch is low
-XMnp da gnp vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 6 uA from vbn, two fingers of the replica's width
+XMnp da gnp vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 5 uA from vbn at tt, two fingers of the replica's width
 XMpp da gp vdd vdd sg13_lv_pmos w=13.8u l=0.3u ng=2 as=4.692p ad=2.622p ps=28.96u pd=14.56u  ; replica fingers, long for dibl
 XMnn db gnn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMpn db gp vdd vdd sg13_lv_pmos w=13.8u l=0.3u ng=2 as=4.692p ad=2.622p ps=28.96u pd=14.56u
