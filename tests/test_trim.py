@@ -2,8 +2,6 @@ import os
 import subprocess
 import sys
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -364,7 +362,8 @@ def test_spread_over_samples(tmp_path):
 
 
 def test_ngspice_lines_stay_whole_beside_stderr(tmp_path):
-    deck = (Path(__file__).parent / "cases" / "interleave.sp").read_text()
+    with open(os.path.join(CASES, "interleave.sp")) as handle:
+        deck = handle.read()
     trim.run_ngspice(str(tmp_path), "interleave", deck)
     lines = (tmp_path / "interleave.log").read_text().splitlines()
     values = [line for line in lines if line.startswith("value ")]
