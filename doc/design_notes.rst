@@ -887,3 +887,34 @@ Where the whole run's time points go
    period, and whether a sparser limiter survives depends on the corner and the cycle. The edges,
    not the rest of the cycle, set the cost. reltol stays at 1e-4. None of these trials changed the
    product.
+
+Whole run above 250 points a cycle
+   The whole run's cost is set by clkgen's edges. Each gate transition in sequence costs about 5
+   to 7 accepted points, clkgen makes about 40 of them a cycle, and the limiter's restarts add
+   about 210. Three further attempts were made toward 250 points and 1,000 Newton iterations a
+   cycle, in scratch decks at tt on the schematic (counts from ngspice a period each). None
+   landed, and the target stays open (``whole-run-cost`` in ``signoff/pending``).
+
+   ==============================================  =============================================
+   attempt                                         result
+   ==============================================  =============================================
+   clkgen alone, 100 cycles, no limiter            327 points, 1,778 iterations, 25% of steps
+   (reference)                                     rejected; ran to the end at tt
+   clkgen alone, 40 cycles, dc bench's limiter     537 points, 2,176 iterations, close to the
+   (reference)                                     whole run's 576 and about 2,700
+   Schmitt clkgen: each gap and hold delay a       without the limiter 295 points against 327,
+   current-starved ramp on a MIM capacitor into a  but 'timestep too small' at all three corners
+   6-transistor Schmitt trigger, one edge delayed  (tt cycle 29, ss_cold 13, ff_hot 50), each
+   (non-overlap 9.5 ns, lead 3.2 ns at tt)         on a ramp into a trip point; with the limiter
+                                                   510 points and 2,247 iterations
+   limiter without breakpoints: two quadrature     accepted points fell 12%, rejected steps
+   sines of 4 ns period on 1 pF, same windows      doubled, iterations rose 7% and CPU 40%
+   20 ns largest step raised to 50 ns              not decided: the scratch decks saved extra
+                                                   vectors, so the progress stops' numbers were
+                                                   wrong and every run ended early (32 cycles,
+                                                   2 at ss_cold)
+   ==============================================  =============================================
+
+   A slow ramp into a Schmitt trip point is the same trap as a slow ramp into a small gate, so
+   the ramp delay removes transitions but not the stops. Reaching 250 points needs a clock
+   generator with far fewer transitions in sequence that also survives long steps.
