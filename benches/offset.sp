@@ -4,6 +4,11 @@ comparator offset with its adder as load
 .include ../cells/comparator.spice
 .include corner.inc
 
+* The operating point starts in phase 2 with the latches at their balance point, where gmin
+* stepping fails twice before source stepping finds it. Going to source stepping at once gives
+* the same point for a fifteenth of the newton iterations.
+.option gminsteps=0
+
 .param tstart=20n vcmx={(vrefp+vrefn)/2} vcmu=0.55
 .param xtest=0 prior=0.3 tswitch={tstart+0.75*tclk} tstop={tstart+1.6*tclk}
 
