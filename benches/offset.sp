@@ -9,15 +9,19 @@ comparator offset with its adder as load
 * the same point for a fifteenth of the newton iterations.
 .option gminsteps=0
 
-.param tstart=20n vcmx={(vrefp+vrefn)/2} vcmu=0.55
-.param xtest=0 prior=0.3 tswitch={tstart+0.75*tclk} tstop={tstart+1.6*tclk}
+.param tstart=20n tfirst=40n vcmx={(vrefp+vrefn)/2} vcmu=0.55
+.param xtest=0 prior=0.3
+.param tprior={tstart+tfirst} ttest={tprior+tclk} tswitch={tprior+0.27*tclk}
+.csparam tproper={ttest+85n}
 
 vsup vdd 0 {vdd}
 vrp refp 0 {vrefp}
 vrn refn 0 {vrefn}
 
 * clock at 48% duty into the clock generator, phase 2 first
-vck ckb 0 pulse(0 {vdd} {tstart} 2n 2n {0.48*tclk-2n} {tclk})
+* the first phase 1 is cut to tfirst, which is long enough to sample the prior input
+vck ckb 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tprior} {vdd} {tprior+2n} 0 {tprior+0.52*tclk} 0
++ {tprior+0.52*tclk+2n} {vdd} {ttest} {vdd} {ttest+2n} 0)
 rck ckb clk 100
 cck clk 0 1p
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk clkgen
@@ -59,7 +63,7 @@ while side < 2
     let middle = (low + high)/2
     alterparam xtest = $&middle
     reset
-    tran 5n 1.55u
+    tran 5n $&tproper
     meas tran supply find v(vdd) at=50n
     let level = supply/2
     meas tran tdecide when v(cmpclk)=$&level rise=2
