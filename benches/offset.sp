@@ -13,7 +13,7 @@ comparator offset with its adder as load
 .param xtest=0 prior=0.3 search=0
 .param tprior={tstart+tfirst} ttest={tprior+tclk} tswitch={tprior+0.27*tclk}
 .csparam tproper={ttest+85n}
-.csparam tsearch={tprior+7*tclk+85n}
+.csparam tsearch={tprior+8*tclk+85n}
 
 vsup vdd 0 {vdd}
 vrp refp 0 {vrefp}
@@ -43,11 +43,13 @@ ru2p cu u2p 1k
 ru2n cu u2n 1k
 
 * search register, zero unless search=1
-* in each reset phase it moves the x input by 0.1 V, 50 mV and so on toward the last decision, as
-* the bisection does. a window of unit area sets each move.
-vwnd wnd 0 pulse(0 {search/9n} {tswitch} 1n 1n 8n {tclk})
+* from the second decision on, each reset phase moves the x input by 0.1 V, 50 mV and so on toward
+* the last decision, as the bisection does. a window of unit area sets each move. the first
+* decision follows the operating point after a short first phase, and in one ss_cold draw it went
+* the wrong way, so it only clears that state.
+vwnd wnd 0 pulse(0 {search/9n} {tswitch+tclk} 1n 1n 8n {tclk})
 rwnd wnd 0 1meg
-bsar 0 sar i=v(wnd)*0.1*pwr(0.5, floor((time-tswitch)/tclk+0.5))*tanh((v(outn)-v(outp))/0.1)
+bsar 0 sar i=v(wnd)*0.1*pwr(0.5, floor((time-tswitch)/tclk-0.5))*tanh((v(outn)-v(outp))/0.1)
 csar sar 0 1
 rsar sar 0 1g
 
@@ -65,7 +67,8 @@ xln outn 0 cparasitic c=3f
 * that the bisection would most likely end in. Each side then runs fresh tests, each after
 * its prior decision, at that interval's middle and at whichever bound the middle's decision
 * leaves open. Both bounds on the right side prove that the bisection ends in the same interval,
-* because the decision is monotonic in x. If a bound fails, the interval moves one step that way.
+* because the decision is monotonic in x. If a bound fails, the interval moves one step that way,
+* and if it fails again the next interval is the one in the middle of the bracket proved so far.
 .control
 save v(inp) v(inn) v(outp) v(vdd) v(cmpclk)
 * vectors made before the first run outlive destroy all
@@ -83,6 +86,7 @@ let fresh = 0
 let runs = 0
 let passes = 0
 let done = 0
+let moves = 0
 let side = 0
 let trips = vector(2)
 let priors = vector(2)
@@ -102,7 +106,7 @@ let high = 0.2
 let step = 0
 while step < 8
   let middle = (low + high)/2
-  let count = step + 1
+  let count = step + 2
   meas tran tdecide when v(cmpclk)=$&level rise=$&count
   let tread = tdecide + 50n
   meas tran decision find v(outp) at=$&tread
@@ -127,9 +131,10 @@ while side < 2
   let runs = 0
   let passes = 0
   let done = 0
+  let moves = 0
   while done < 1
     let passes = passes + 1
-    if passes > 12
+    if passes > 40
       echo offset: no interval after $&runs tests
       quit 1
     end
@@ -157,6 +162,10 @@ while side < 2
       if low > -0.2 + span/4 & above < low - span/4
         if below < low + span/4
           let target = target - span
+          if moves > 0
+            let target = (max(above, -0.2) + min(below, 0.2))/2
+          end
+          let moves = moves + 1
           let fresh = 1
         else
           let xnext = low
@@ -165,6 +174,10 @@ while side < 2
         if high < 0.2 - span/4 & below > high + span/4
           if above > high - span/4
             let target = target + span
+            if moves > 0
+              let target = (max(above, -0.2) + min(below, 0.2))/2
+            end
+            let moves = moves + 1
             let fresh = 1
           else
             let xnext = high
