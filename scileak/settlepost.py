@@ -11,6 +11,8 @@ MEASURED = (7, 8)
 STARTUP = 3e-6
 # the final value is read before the phase-2 switches start to open
 EARLY = 10e-9
+# the 0.1% band is read between samples, so the bench puts the measured windows on a grid this fine
+GRID = 2e-9
 
 PHASES = ("p1e", "p1", "p2e", "p2", "cmpclk")
 # which clk edge each output edge must follow: (signal, its edge rising) -> clk edge rising
@@ -37,6 +39,13 @@ def early_lead(time, early, late, threshold):
     if not len(ends) or not len(starts):
         raise MeasureError("a phase never ends")
     return min(ends[np.argmin(np.abs(ends - edge))] - edge for edge in starts)
+
+
+def coarsest_step(time, start, end):
+    """Longest time step that covers any part of the window from start to end."""
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, end, side="left"), len(time) - 1)
+    return np.diff(time[first:last + 1]).max()
 
 
 def clock_figures(time, waves, vdd):
@@ -86,6 +95,11 @@ def main():
             raise MeasureError(f"only {len(starts)} phase-2 windows, {max(MEASURED) + 1} whole ones are needed")
         output = waves["u1p"] - waves["u1n"]
         windows = [(starts[cycle], ends[ends > starts[cycle]][0] - EARLY) for cycle in MEASURED]
+        for start, end in windows:
+            coarsest = coarsest_step(time, start, end)
+            if coarsest > GRID * 1.001:
+                raise MeasureError(f"the phase-2 window at {start * 1e9:.1f} ns holds a step of {coarsest * 1e9:.2f} ns, "
+                                   f"more than {GRID * 1e9:.0f} ns")
         settle = max(settle_time(time, output, start, end) for start, end in windows)
         step = min(abs(np.interp(end, time, output) - np.interp(start, time, output)) for start, end in windows)
         clocks = clock_figures(time, waves, vdd)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from scileak.measure import MeasureError, crossings, phase_timing, settle_time
-from scileak.settlepost import INTERNAL, SUMMING
+from scileak.settlepost import INTERNAL, SUMMING, coarsest_step
 
 ROOT = Path(__file__).parent.parent
 
@@ -155,6 +155,26 @@ def write_settle_run(folder, taus=(20e-9, 20e-9), cycles=14, internal=None, sums
         np.savetxt(file, np.column_stack([time] + [waves[name] for name in names]), fmt="%.6e")
 
 
+def thin_settle_run(folder, coarse_window=None):
+    """Keeps every 80th sample (20 ns) away from the clock edges, the summing-node dip and the two measured phase-2
+    windows, as the bench's 20 ns largest step does; `coarse_window` (7 or 8) thins that window to 4 ns as well."""
+    lines = (folder / "settle.txt").read_text().splitlines()
+    time = np.array([float(line.split()[0]) for line in lines[1:]])
+    phase = np.mod(time, PERIOD)
+    edges = (phase < 30e-9) | (np.abs(phase - 100e-9) < 10e-9) | (np.abs(phase - 300e-9) < 10e-9)
+    edges |= (phase > HIGH - 5e-9) & (phase < HIGH + 30e-9) | (phase > PERIOD - 5e-9) | (np.abs(time - 5e-6) < 20e-9)
+    # the first phase-2 start after 3 us falls in period 3, so windows 7 and 8 lie in periods 10 and 11
+    cycle = np.floor(time / PERIOD)
+    measured = np.isin(cycle, (10, 11)) & (phase > HIGH)
+    index = np.arange(len(time))
+    keep = edges | measured | (index % 80 == 0)
+    if coarse_window is not None:
+        inside = (cycle == coarse_window + 3) & (phase > HIGH + 30e-9)
+        keep &= ~inside | (index % 16 == 0)
+    (folder / "settle.txt").write_text("\n".join([lines[0]] + [line for line, kept in zip(lines[1:], keep) if kept]))
+    return np.diff(time[keep]).max()
+
+
 def run_settle_post(folder, vdd="1.2"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
     done = subprocess.run([sys.executable, "-m", "scileak.settlepost"], cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -253,5 +273,29 @@ def test_settle_post_fails_on_a_garbled_line(tmp_path):
     lines = (tmp_path / "settle.txt").read_text().splitlines()
     lines[20000] = lines[20000][:40]
     (tmp_path / "settle.txt").write_text("\n".join(lines))
+    code, values = run_settle_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_coarsest_step_covers_the_window_edges():
+    time = np.array([0.0, 1.0, 2.0, 5.0, 6.0, 10.0])
+    assert coarsest_step(time, 2.5, 5.5) == 3.0
+    assert coarsest_step(time, 5.0, 6.0) == 1.0
+    assert coarsest_step(time, 0.5, 9.0) == 4.0
+
+
+def test_settle_post_reads_the_same_figures_on_a_grid_that_is_coarse_only_where_nothing_is_read(tmp_path):
+    write_settle_run(tmp_path)
+    _, dense = run_settle_post(tmp_path)
+    assert thin_settle_run(tmp_path) == pytest.approx(20e-9, rel=0.01)
+    code, thinned = run_settle_post(tmp_path)
+    assert code == 0
+    assert thinned == dense
+
+
+@pytest.mark.parametrize("window", [7, 8])
+def test_settle_post_fails_on_a_coarse_measured_window(tmp_path, window):
+    write_settle_run(tmp_path)
+    thin_settle_run(tmp_path, coarse_window=window)
     code, values = run_settle_post(tmp_path)
     assert code != 0 and not values
