@@ -12,7 +12,14 @@ first integrator settling with a full-scale dac step
 .include ../build/loop_logic.spice
 .include corner.inc
 
-.param tstart=100n cycles=13
+* a corner every 3.5 ns: ngspice starts each gap at a tenth of it and doubles the step, so no step
+* reaches 2 ns
+.subckt finegrid start=0 length=1u
+vgrid stp 0 pulse(0 1 {start} 3.5n 3.5n 3.5n 14n {ceil(length/14n)})
+rgrid stp 0 1meg
+.ends
+
+.param tstart=100n cycles=12
 .param vcm={0.5*(vrefp+vrefn)}
 
 * supply, board references, zero input
@@ -62,7 +69,17 @@ xcmp0 vdd 0 y0p y0n cmpclk t0 t0b comparator
 xcmp1 vdd 0 y1p y1n cmpclk t1 t1b comparator
 xcmp2 vdd 0 y2p y2n cmpclk t2 t2b comparator
 
-.tran 1n {tstart+cycles*tclk} 0 2n uic
+xstep steplimit start={tstart}
+
+* phase 2 of cycles 10 and 11, the windows that scileak.settlepost reads, on a grid of at most 2 ns
+xgrid10 finegrid start={tstart+10.48*tclk+17.1n} length={0.52*tclk-17.1n}
+xgrid11 finegrid start={tstart+11.48*tclk+17.1n} length={0.52*tclk-17.1n}
+
+* trtol 20 (7 by default): the limiter and the grid set the steps where they are read
+.option trtol=20
+
+* the run ends once the last measured phase 2 has closed and clkgen has settled
+.tran 5n {tstart+cycles*tclk+40n} 0 20n uic
 .meas tran ida avg i(vda) from={tstart+8*tclk} to={tstart+12*tclk}
 .meas tran ota1_ua param='ida*1e6'
 
@@ -72,10 +89,11 @@ set wr_singlescale
 save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(cmpclk) i(vda)
 save v(xclk.clkn) v(xclk.clkd) v(xclk.gap1a) v(xclk.gap1b) v(xclk.gap1c) v(xclk.gap1d) v(xclk.gap1e) v(xclk.p2d) v(xclk.req1) v(xclk.req1n) v(xclk.req1s) v(xclk.hold1a) v(xclk.held1) v(xclk.late1n) v(xclk.late1)
 save v(xclk.gap2a) v(xclk.gap2b) v(xclk.gap2c) v(xclk.gap2d) v(xclk.gap2e) v(xclk.p1d) v(xclk.req2) v(xclk.req2n) v(xclk.req2s) v(xclk.hold2a) v(xclk.held2) v(xclk.late2n) v(xclk.late2)
-save v(u1p) v(u1n) v(xint1.sump) v(xint1.sumn) v(xint1.topp) v(xint1.topn) v(sa0) v(sb0)
+save v(u1p) v(u1n) v(xint1.sump) v(xint1.sumn) v(xint1.topp) v(xint1.topn)
 run
 echo trim_code = $&trim_code
-wrdata settle.txt v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(cmpclk) v(xclk.clkn) v(xclk.clkd) v(xclk.gap1a) v(xclk.gap1b) v(xclk.gap1c) v(xclk.gap1d) v(xclk.gap1e) v(xclk.p2d) v(xclk.req1) v(xclk.req1n) v(xclk.req1s) v(xclk.hold1a) v(xclk.held1) v(xclk.late1n) v(xclk.late1) v(xclk.gap2a) v(xclk.gap2b) v(xclk.gap2c) v(xclk.gap2d) v(xclk.gap2e) v(xclk.p1d) v(xclk.req2) v(xclk.req2n) v(xclk.req2s) v(xclk.hold2a) v(xclk.held2) v(xclk.late2n) v(xclk.late2) v(u1p) v(u1n) v(xint1.sump) v(xint1.sumn) v(xint1.topp) v(xint1.topn) v(sa0) v(sb0)
+wrdata settle.txt v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(cmpclk) v(xclk.clkn) v(xclk.clkd) v(xclk.gap1a) v(xclk.gap1b) v(xclk.gap1c) v(xclk.gap1d) v(xclk.gap1e) v(xclk.p2d) v(xclk.req1) v(xclk.req1n) v(xclk.req1s) v(xclk.hold1a) v(xclk.held1) v(xclk.late1n) v(xclk.late1) v(xclk.gap2a) v(xclk.gap2b) v(xclk.gap2c) v(xclk.gap2d) v(xclk.gap2e) v(xclk.p1d) v(xclk.req2) v(xclk.req2n) v(xclk.req2s) v(xclk.hold2a) v(xclk.held2) v(xclk.late2n) v(xclk.late2) v(u1p) v(u1n) v(xint1.sump) v(xint1.sumn) v(xint1.topp) v(xint1.topn)
+rusage all
 quit
 .endc
 .end
