@@ -887,3 +887,53 @@ Where the whole run's time points go
    period, and whether a sparser limiter survives depends on the corner and the cycle. The edges,
    not the rest of the cycle, set the cost. reltol stays at 1e-4. None of these trials changed the
    product.
+
+Cost of the settle bench
+   The settle bench took about 1,000 accepted points and 4,090 Newton iterations a cycle with a
+   2 ns largest step over all 13 cycles. About 3,100 of those iterations fall in the 40 ns after
+   each clk edge, where the time step follows the switching, and the rest in the 2 ns steps
+   between edges. The bench now runs as the dc bench does outside the windows it reads: the step
+   limiter of ``corner.inc``, trtol 20 and a 20 ns largest step. A second source with a corner
+   every 3.5 ns covers phase 2 of cycles 10 and 11, which ``scileak.settlepost`` reads, and keeps
+   every step there under 2 ns. The post now fails if a measured window holds a longer step. The
+   run ends 40 ns into cycle 12, and the last cycle set none of the figures at any corner.
+
+   Before and after were run at the same time at each corner (iterations and ngspice's analysis
+   time for the whole run):
+
+   =======  =====================  =====================  ==========================
+   corner   before                 after                  settle_ns, ota1_ua
+   =======  =====================  =====================  ==========================
+   tt       53,144, 277 s          35,056, 189 s          155.35 to 156.04, -0.16%
+   ss_cold  52,605, 230 s          34,868, 154 s          182.52 to 183.14, -0.13%
+   ff_hot   53,610, 211 s          34,970, 141 s          122.65 to 123.62, -0.41%
+   =======  =====================  =====================  ==========================
+
+   The clock figures moved by 0.04 ns or less, under the time step at their crossings (0.05 to
+   0.29 ns), and sum_min_v and step_mv stayed within their printed digits. settle_ns rose by
+   0.6 to 1.0 ns, under the 2 ns sample spacing at which it was read before. It is read while
+   the start-up still runs: at tt the windows from cycle 3 to cycle 11 settle in 95, 105, 116,
+   123, 133, 138, 146, 149 and 155 ns. A slightly different start-up therefore moves it, and the
+   trials below rule out the obvious causes.
+
+   ==============================================  ==========================================
+   trial                                           result
+   ==============================================  ==========================================
+   KLU, as in the dc bench (tt)                    the whole run had not finished after 292
+                                                   CPU s (143 s without KLU), nor three cycles
+                                                   when the same without KLU had ended (36 s);
+                                                   cause not found
+   grid corners every 5 ns                         steps up to 2.64 ns in the windows, since
+                                                   ngspice starts each gap at a tenth of the
+                                                   shorter of the gap and the last step
+   no step limiter (tt, three cycles)              8,608 iterations against 8,869 with it
+   trtol 7 (ff_hot)                                44,963 iterations; settle_ns 123.59 and
+                                                   ota1_ua 16.209, as with trtol 20
+   2 ns grid over cycles 8 to 11 (ff_hot)          ota1_ua 16.201, so the average is not
+                                                   short of samples
+   2 ns grid over the first 1.08 or 3 us (ff_hot)  settle_ns 123.54 and ota1_ua 16.22 in both
+   ==============================================  ==========================================
+
+   About 93% of the iterations now fall in the 40 ns after each clk edge (2,380 of 2,550 a cycle
+   at tt), so the cost is about two thirds of what it was, not a third. A further cut needs fewer
+   simulated edges, which means fewer cycles, and that moves settle_ns while it still drifts.
