@@ -26,6 +26,11 @@ CHOP_DELAY = 0.3e-9
 CHOP_INVERTER = 0.1e-9
 CHOP_RAMP = 0.2e-9
 BITS = 6
+# step limiter over the edges of the clock sources: a corner every LIMIT_SPACING from LIMIT_LEAD
+# before the first edge of each group to LIMIT_TRAIL after its last
+LIMIT_SPACING = 0.6e-9
+LIMIT_LEAD = 0.6e-9
+LIMIT_TRAIL = 6e-9
 
 FULL_SWING = 0.36
 SMALL_SWING = 0.06
@@ -308,6 +313,51 @@ def chop_pattern(p1_rise, vdd, inverted=False, period=PERIOD):
             (period + turn - CHOP_RAMP / 2, high), (period + turn + CHOP_RAMP / 2, low), (2 * period, low)]
 
 
+def clock_breaks(timing):
+    """Times in one period at which a clock source's slope changes, sorted."""
+    breaks = set()
+    for points in timing.pattern.values():
+        for (start, before), (end, after) in zip(points[:-1], points[1:]):
+            if before != after:
+                breaks.update((start, end))
+    if not breaks:
+        raise MeasureError("no clock edge to place the step limiter on")
+    turn = timing.p1_rise + CHOP_DELAY
+    for delay in (0.0, CHOP_INVERTER):
+        breaks.update((turn + delay - CHOP_RAMP / 2, turn + delay + CHOP_RAMP / 2))
+    return sorted(breaks)
+
+
+def limiter_corners(breaks, lead=LIMIT_LEAD, trail=LIMIT_TRAIL, spacing=LIMIT_SPACING, period=PERIOD):
+    """Corners every `spacing` from `lead` before to `trail` after each group of clock edges.
+
+    A corner closer than half a spacing to a clock break is left out, since two breaks that close
+    cut the steps between them to a small fraction of their distance."""
+    groups = []
+    for time in breaks:
+        if groups and time - groups[-1][1] <= lead + trail:
+            groups[-1][1] = time
+        else:
+            groups.append([time, time])
+    corners = []
+    for first, last in groups:
+        count = math.ceil((last - first + lead + trail) / spacing - 1e-9)
+        corners += [last + trail - index * spacing for index in range(count + 1)]
+    corners = sorted(time for time in set(corners) if min(abs(time - other) for other in breaks) >= spacing / 2)
+    if not corners or corners[0] <= spacing or corners[-1] >= period - spacing:
+        raise MeasureError("a clock edge lies too near the pattern boundary for the step limiter")
+    return corners
+
+
+def limiter_pattern(corners, spacing=LIMIT_SPACING, period=PERIOD):
+    """One period of the limiter's PWL, toggling between 0 and 1 at each corner.
+
+    An odd count gets one more corner a spacing after its last, so that the period ends where it starts."""
+    if len(corners) % 2:
+        corners = list(corners) + [corners[-1] + spacing]
+    return [(0.0, 0.0)] + [(time, float(index % 2)) for index, time in enumerate(corners, 1)] + [(period, 0.0)]
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
@@ -424,8 +474,9 @@ def main_deck(plan, timing, header, netlist, root, vdd, vrefp, vrefn, start=100e
         lines += [f"cy{index}p y{index}p 0 15f", f"cy{index}n y{index}n 0 15f"]
     probes = "v(u1p) v(u1n) v(xint2.bpa) v(xint2.bna) v(xint1.xtrim.bp) v(xint1.xtrim.bn)"
     lines += [
-        "* the dc bench's step limiter over the clock edges, because a long step stopped the run at ss_cold",
-        f"xstep steplimit start={start + ORIGIN_LEAD:.6e}",
+        "* a long step near the clock edges stopped the run at ss_cold",
+        f"vstep step 0 {pwl(limiter_pattern(limiter_corners(clock_breaks(timing))))} r=0 td={start:.6e}",
+        "rstep step 0 1meg",
         f".tran 1n {stop:.6e} 0 20n uic",
         ".control",
         f"save {probes}",

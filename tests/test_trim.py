@@ -335,6 +335,48 @@ def test_chop_pattern_toggles_after_each_p1_rise():
         trim.chop_pattern(trim.PERIOD - 0.2e-9, 1.2)
 
 
+def limiter_timing(p1_rise=35.4e-9):
+    edges = {"p1": {True: (p1_rise, 0.2e-9), False: (493.3e-9, 0.3e-9)},
+             "p2": {True: (504.1e-9, 0.25e-9), False: (24.5e-9, 0.25e-9)}}
+    pattern = {name: trim.clock_pattern(sides, 20e-9, 1.2) for name, sides in edges.items()}
+    return trim.Timing(pattern, 489.7e-9, 24.5e-9, 504.1e-9, p1_rise, 493.3e-9)
+
+
+def test_limiter_covers_every_clock_edge_and_keeps_clear_of_its_breaks():
+    timing = limiter_timing()
+    breaks = trim.clock_breaks(timing)
+    assert len(breaks) == 12
+    turn = timing.p1_rise + trim.CHOP_DELAY
+    assert turn - trim.CHOP_RAMP / 2 in breaks and turn + trim.CHOP_INVERTER + trim.CHOP_RAMP / 2 in breaks
+    corners = np.array(trim.limiter_corners(breaks))
+    assert np.all(np.diff(corners) > 0)
+    assert min(np.min(np.abs(corners - time)) for time in breaks) >= trim.LIMIT_SPACING / 2 - 1e-15
+    events = np.union1d(corners, breaks)
+    for time in breaks:
+        near = events[(events >= time - trim.LIMIT_LEAD) & (events <= time + trim.LIMIT_TRAIL)]
+        assert np.max(np.diff(near)) <= 1.5 * trim.LIMIT_SPACING
+        assert near[0] <= time - trim.LIMIT_LEAD + trim.LIMIT_SPACING
+    for edge in (timing.p2_fall, timing.p1_rise, timing.p1_fall, timing.p2_rise):
+        window = corners[(corners > edge) & (corners <= edge + trim.LIMIT_TRAIL + trim.LIMIT_SPACING)]
+        assert window.max() - edge >= trim.LIMIT_TRAIL - trim.LIMIT_SPACING
+    quiet = corners[(corners > 60e-9) & (corners < 480e-9)]
+    assert len(quiet) == 0
+
+
+def test_limiter_pattern_toggles_and_repeats_cleanly():
+    corners = trim.limiter_corners(trim.clock_breaks(limiter_timing()))
+    for chosen in (corners, corners[:-1]):
+        pattern = trim.limiter_pattern(chosen)
+        times, levels = np.array(pattern).T
+        assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(trim.PERIOD)
+        assert levels[0] == levels[-1] == 0
+        assert np.all(np.abs(np.diff(levels[:-1])) == 1)
+    with pytest.raises(MeasureError):
+        trim.limiter_corners([0.3e-9, 0.5e-9])
+    with pytest.raises(MeasureError):
+        trim.clock_breaks(trim.Timing({}, 0, 0, 0, 35.4e-9, 0))
+
+
 def test_missing_settings_fail_without_figures(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(tmp_path)
