@@ -895,8 +895,7 @@ Whole run above 250 points a cycle
    cycle, in scratch decks at tt on the schematic (counts from ngspice a period each). None
    landed, and the target stays open (``whole-run-cost`` in ``signoff/pending``).
 
-   ==============================================  ======================================
-
+   ==============================================  =============================================
    attempt                                         result
    ==============================================  =============================================
    clkgen alone, 100 cycles, no limiter            327 points, 1,778 iterations, 25% of steps
@@ -919,7 +918,7 @@ Whole run above 250 points a cycle
    A slow ramp into a Schmitt trip point is the same trap as a slow ramp into a small gate, so
    the ramp delay removes transitions but not the stops. Reaching 250 points needs a clock
    generator with far fewer transitions in sequence that also survives long steps.
-=======
+
 Cost of the settle bench
    The settle bench took about 1,000 accepted points and 4,090 Newton iterations a cycle with a
    2 ns largest step over all 13 cycles. About 3,100 of those iterations fall in the 40 ns after
@@ -969,3 +968,78 @@ Cost of the settle bench
    About 93% of the iterations now fall in the 40 ns after each clk edge (2,380 of 2,550 a cycle
    at tt), so the cost is about two thirds of what it was, not a third. A further cut needs fewer
    simulated edges, which means fewer cycles, and that moves settle_ns while it still drifts.
+
+Cost of the offset bench
+   Each mismatch sample ran 18 fresh transients of 1.55 us, two bisections of nine steps, and a
+   third of its Newton iterations went to operating points where gmin stepping failed twice
+   before source stepping found the point. The bench now goes to source stepping at once
+   (``gminsteps=0``, the same point in 221 iterations instead of 3,108), starts its first decision
+   40 ns after the clock, and finds the interval in one search run in which behavioural sources
+   move x by 0.1 V, 50 mV and so on toward each decision. Each side then runs fresh tests at the
+   product's timing after its prior decision: one at the middle of the found interval, which is
+   read, and one at each bound that the middle's decision leaves open. The decision is monotonic
+   in x, so the bounds prove that the nine-step bisection ends in the same interval. A bound that
+   fails moves the interval, and the deck exits with an error after 40 passes.
+
+   Before and after ran at the same time, one ngspice each (``signoff sim -j 1``):
+
+   ===================  ==================  ===========================================
+   corner               CPU s, before/after  offset_mv and hysteresis_mv
+   ===================  ==================  ===========================================
+   tt, nominal          89.6 / 33.2 (37%)    within 1 uV
+   ss_cold, nominal     98.0 / 35.7 (36%)    within 1 uV
+   ff_hot, nominal      81.9 / 37.0 (45%)    within 1 uV
+   tt, 3 samples        224.6 / 100.6 (45%)  within 1 uV
+   ss_cold, 3 samples   312.4 / 121.8 (39%)  within 1 uV
+   ff_hot, 3 samples    264.9 / 101.0 (38%)  within 1 uV
+   ===================  ==================  ===========================================
+
+   The resolution is 0.78 mV in x, about 0.069 mV at the comparator (gain 0.088). A sample needs
+   four to six proving runs, so it stays above a third of its old cost.
+
+   ======================================  ================================================
+   trial                                   result
+   ======================================  ================================================
+   20 ns largest step                      1,168 points against 1,161; the error estimate
+                                           already holds the step near 5 ns, and 880 points
+                                           lie in the 25 ns after the four clock edges
+   shorter runs alone                      4% fewer iterations, since every test needs its
+                                           four edges
+   one transient steered by ``stop`` and   under ``ngspice -b`` the stop is ignored and
+   ``resume``                              ``resume`` starts a new analysis
+   ``noopiter``                            dynamic gmin stepping in 99 iterations, but a
+                                           different start that moved the reading 0.4 uV
+   search using its first decision         in one ss_cold draw that decision, right after
+                                           the operating point, went the wrong way and the
+                                           run failed; the search now skips it
+   ======================================  ================================================
+
+Cost of the trim and start-up benches
+   The trim bench's limiter now has a corner every 0.6 ns from 0.6 ns before to 6 ns after each
+   group of its PWL clocks' own edges, and none within 0.3 ns of a clock breakpoint, in place of
+   the windows sized for clkgen at every corner. Before and after, run together, took 909 and
+   850 CPU s at tt, 955 and 884 at ss_cold, and 907 and 849 at ff_hot. No beta, code table entry
+   or code moved by more than a tenth of the fit's standard error (0.00025 to 0.00043, from the
+   sweep fit's residual); code_unity moved by 0.012 at ss_cold.
+
+   ======================================  ================================================
+   trial                                   result
+   ======================================  ================================================
+   trim limiter 1.2 ns past each edge      probe run 27% fewer points and 22% fewer
+   group                                   iterations, but the ss_cold main run stopped with
+                                           'timestep too small' at cycle 283, 4.8 ns after
+                                           an edge group
+   clock edges on a 50 ps grid             16,069 points against 16,234; the points at the
+                                           edges come from the circuit's response
+   shorter holds in the trim plan          not run: the state after a push keeps 0.94 of
+                                           itself a cycle, so 18 held cycles would lower
+                                           every beta by about 5e-4, over the resolution
+   cm_startup with fewer cycles            not usable: the row allows 32 cycles, and a start
+                                           that never settles reads one more than the run's
+                                           length, so a run of 32 or fewer would pass it
+   ======================================  ================================================
+
+   cm_startup spends 549 points a cycle at tt, 454 of them in the limiter's windows. Driving its
+   front ends from PWL phases measured from clkgen, as trim does, would let the limiter sit on
+   known edges, but it changes the bench's stimulus (the loaded clkgen) and was not tried. Both
+   benches stay above a third of their cost (``bench-cost`` in ``signoff/pending``).
