@@ -983,16 +983,16 @@ Cost of the offset bench
 
    Before and after ran at the same time, one ngspice each (``signoff sim -j 1``):
 
-   ===================  ==================  ===========================================
-   corner               CPU s, before/after  offset_mv and hysteresis_mv
-   ===================  ==================  ===========================================
-   tt, nominal          89.6 / 33.2 (37%)    within 1 uV
-   ss_cold, nominal     98.0 / 35.7 (36%)    within 1 uV
-   ff_hot, nominal      81.9 / 37.0 (45%)    within 1 uV
-   tt, 3 samples        224.6 / 100.6 (45%)  within 1 uV
-   ss_cold, 3 samples   312.4 / 121.8 (39%)  within 1 uV
-   ff_hot, 3 samples    264.9 / 101.0 (38%)  within 1 uV
-   ===================  ==================  ===========================================
+   ===================  ====================  ============================
+   corner               CPU s, before/after   offset_mv and hysteresis_mv
+   ===================  ====================  ============================
+   tt, nominal          89.6 / 33.2 (37%)     within 1 uV
+   ss_cold, nominal     98.0 / 35.7 (36%)     within 1 uV
+   ff_hot, nominal      81.9 / 37.0 (45%)     within 1 uV
+   tt, 3 samples        224.6 / 100.6 (45%)   within 1 uV
+   ss_cold, 3 samples   312.4 / 121.8 (39%)   within 1 uV
+   ff_hot, 3 samples    264.9 / 101.0 (38%)   within 1 uV
+   ===================  ====================  ============================
 
    The resolution is 0.78 mV in x, about 0.069 mV at the comparator (gain 0.088). A sample needs
    four to six proving runs, so it stays above a third of its old cost.
