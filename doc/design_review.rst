@@ -197,9 +197,9 @@ its figure on the repaired schematic (tt, ss_cold, ff_hot unless stated).
      - The offset bench clocked the adder and comparator from bench pulses that switch together,
        and every bisection step started from the same latch state.
      - minor
-     - The clock generator clocks them, and a second bisection follows a prior decision of the
-       opposite sign. The offset is the mean of the two trip points and the hysteresis their
-       difference.
+     - The clock generator clocks them, and the trip point is found once after a high and once
+       after a low prior decision, each test in a fresh run. The offset is the mean of the two
+       trip points and the hysteresis their difference.
      - ``comparator_offset`` -6.6 to 9.3 mV (20 seeds at tt), hysteresis -0.13 to 0.012 mV.
    * - 8
      - cm_startup counted any final common mode from 0.3 to 0.8 V as settled, and only the outputs
