@@ -87,7 +87,7 @@ Characteristics
 ---------------
 
 Every figure below comes from schematic simulation with the kit's wire-load estimates, made by
-``.ci/run`` (``signoff run signoff/scileak.toml``) on a clean clone of commit 0e835a1. No block is
+``.ci/run`` (``signoff run signoff/scileak.toml``) on a clean clone of commit 0a6303b. No block is
 drawn yet, so no figure comes from an extracted layout. The rows of the whole modulator
 (dc_mean_error, dc_transfer, supply_current) are in the table of whole runs below, and items
 still open are listed in the next section.
@@ -95,8 +95,8 @@ still open are listed in the next section.
 =====================================================================  ==============  ==============  ==============  ==============================
 characteristic (schematic)                                             tt              ss_cold         ff_hot          limit
 =====================================================================  ==============  ==============  ==============  ==============================
-integ1_settling (ns)                                                   155.3           182.5           122.7           at most 400
-comparator_offset, mean +- 3 sigma (mV, 20 seeds)                      -6.9 to 9.7                                     within +-40
+integ1_settling (ns)                                                   156.0           183.1           123.6           at most 400
+comparator_offset, mean +- 3 sigma (mV, 20 seeds)                      -6.9 to 9.6                                     within +-40
 ota1_phase_margin, worse phase (deg)                                   96.67           96.28           96.96           at least 60
 ota2_phase_margin, worse phase (deg)                                   94.83           94.53           95.00           at least 60
 ota1_cm_margin (deg), own row                                          95.49           95.15           95.72           at least 60
@@ -104,7 +104,7 @@ ota2_cm_margin (deg), own row                                          94.46    
 cmfb1_startup (cycles)                                                 18              19              18              at most 32
 cmfb2_startup (cycles)                                                 22              24              22              at most 32
 bias_startup (us)                                                      4.871           5.198           4.902           at most 20
-trim_step                                                              0.00201         0.00241         0.00235         at most 0.004
+trim_step                                                              0.00201         0.00241         0.00237         at most 0.004
 ota1_cm_loop_gain, own row                                             15.13           16.91           14.06           at least 8
 ota2_cm_loop_gain, own row                                             24.31           27.30           21.55           at least 8
 noise_total, estimate (dBFS), own row                                  -85.52          -86.36          -83.50          at most -83
@@ -121,15 +121,15 @@ ota1 / ota2 low-frequency loop gain, phase 2                           10.65 / 1
 final common mode off the mean of refp and refn, integ1 / integ2 (mV)  4.247 / 1.510   2.752 / 1.219   2.874 / 1.688   at most 30
 OTA1 / OTA2 current (uA)                                               9.944 / 2.043   7.440 / 2.098   14.12 / 2.727
 bias block current (uA)                                                6.441           4.709           9.056
-phase 2 width (ns)                                                     499.7           497.9           500.2           at least 420
-non-overlap, shortest (ns)                                             8.010           9.800           7.440           5 to 15
-early-phase lead, shortest (ns)                                        2.730           3.380           2.460
-slowest clkgen edge, 10-90% (ns)                                       2.610           2.820           2.700
+phase 2 width (ns)                                                     499.7           498.0           500.3           at least 420
+non-overlap, shortest (ns)                                             7.980           9.780           7.410           5 to 15
+early-phase lead, shortest (ns)                                        2.720           3.380           2.460
+slowest clkgen edge, 10-90% (ns)                                       2.610           2.810           2.690
 lowest summing-node level (V)                                          0.0470          0.0520          0.0500
 beta1 at code 0 / 63                                                   0.9702 / 1.079  0.9733 / 1.084  0.9678 / 1.076
 trim code for beta1 = 1                                                17.17           15.17           18.61
 a1                                                                     0.4290          0.4328          0.4266
-beta1 at 0.06 and 0.36 VR of u1, difference                            0.000413        0.000368        0.000134
+beta1 at 0.06 and 0.36 VR of u1, difference                            0.000412        0.000361        0.000127
 a2                                                                     0.6654          0.6679          0.6683
 ota2 gain from the clocked record                                      37.29           40.38           35.58
 chopper held, change of u1 a cycle from 5 mV (mV)                      2.425           2.381           2.523
