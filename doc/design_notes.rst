@@ -1043,3 +1043,10 @@ Cost of the trim and start-up benches
    front ends from PWL phases measured from clkgen, as trim does, would let the limiter sit on
    known edges, but it changes the bench's stimulus (the loaded clkgen) and was not tried. Both
    benches stay above a third of their cost (``bench-cost`` in ``signoff/pending``).
+
+Offset samples that moved with the new search
+   Over the 20 samples at tt of the two ``.ci/run`` s before and after the new offset bench, 17
+   samples agreed within 1 uV. Samples 14 and 20 moved by one step of the bisection (0.074 mV at
+   the comparator) and sample 16 by two (0.149 mV). The 3-sigma bound moved from 9.675 to
+   9.631 mV. The tests now start their prior decision after a 40 ns first phase instead of a full
+   one, which changes the state that the prior decision starts from. That cause was not isolated.

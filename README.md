@@ -30,7 +30,7 @@ rotated by data-weighted averaging.
 
 The figures are in [doc/datasheet.rst](doc/datasheet.rst). They come from schematic simulation
 (the kit's wire-load estimates, no extracted layout), made by `.ci/run`
-(`signoff run signoff/scileak.toml`) on a clean clone of commit 0e835a1, whose verdict was
+(`signoff run signoff/scileak.toml`) on a clean clone of commit 0a6303b, whose verdict was
 SIGNOFF OPEN. Every row of the specification and every row of the project's own stands below with
 its state at the three corners.
 
@@ -39,14 +39,14 @@ its state at the three corners.
 | dc_mean_error | at most 1 % FS | 0 to 0.0326 % FS | met at tt, ss_cold, ff_hot |
 | dc_transfer | at most 1 % FS | 0.0163 to 0.0423 % FS | met at tt xin_fs=-0.6, tt xin_fs=0.0, tt xin_fs=0.6 |
 | supply_current | at most 60 uA | 20.36 uA | met at tt |
-| integ1_settling | at most 400 ns | 122.7 to 182.5 ns | met at tt, ss_cold, ff_hot |
-| comparator_offset | -40 to 40 mV | -6.906 to 9.675 mV | met at tt (mean and 3 sigma of 20 seeds) |
+| integ1_settling | at most 400 ns | 123.6 to 183.1 ns | met at tt, ss_cold, ff_hot |
+| comparator_offset | -40 to 40 mV | -6.892 to 9.631 mV | met at tt (mean and 3 sigma of 20 seeds) |
 | ota1_phase_margin | at least 60 deg | 96.28 to 96.96 deg | met at tt, ss_cold, ff_hot |
 | ota2_phase_margin | at least 60 deg | 94.53 to 95 deg | met at tt, ss_cold, ff_hot |
 | cmfb1_startup | at most 32 cycles | 18 to 19 cycles | met at tt, ss_cold, ff_hot |
 | cmfb2_startup | at most 32 cycles | 22 to 24 cycles | met at tt, ss_cold, ff_hot |
 | bias_startup | at most 20 us | 4.871 to 5.198 us | met at tt, ss_cold, ff_hot |
-| trim_step | at most 0.004 | 0.002012 to 0.002409 | met at tt, ss_cold, ff_hot |
+| trim_step | at most 0.004 | 0.002011 to 0.002411 | met at tt, ss_cold, ff_hot |
 | sndr | at least 72 dB |  | open, not built (pending) |
 | sndr_stretch | at least 75 dB |  | stretch, not built |
 | pole_error_from_0 | at most 0.005 |  | open, not built (pending) |
@@ -84,29 +84,64 @@ Everything that is unmet or not built yet, as `signoff/pending` lists it.
 | cal_engine, fault-logic | not built: the calibration engine |
 | model, fault-model-circuit | not built: the model |
 | cal-wiring-run, cal-dither-subtraction, model-mismatch-draws | not built: review cases R1, R2 and R4 |
+| whole-run-cost | unmet: 578 to 589 points and 2,446 to 2,521 Newton iterations a cycle, against at most 250 and 1,000 |
+| bench-cost | unmet: an offset sample at 36 to 45% of its cost before, settle 67 to 68%, trim 93%, cm_startup 100%, against about a third |
+| ci-cost | unmet: `.ci/run` at 87% of its CPU before and 47.9 minutes on 8 cores, against at most 40% and 40 minutes |
 
-### CPU time of the whole run
+### CPU time
 
 The whole-modulator run has 809 MOSFETs (354 of them in the loop logic) and 214 MIM capacitors.
 The dc bench keeps the steps short around every edge of the clock phases and over the supply ramp,
 because a long step into such an edge makes ngspice stop with 'timestep too small'
 (doc/design_notes.rst). The bench prints its own cost from ngspice's counts (`rusage`) over the
 run's 193 clock periods, supply ramp included: `points_per_cycle`, `iterations_per_cycle` and
-`rejected_pct`. The table below is a benchmark, not a test, from the `.ci/run` named above (six
-runs at once on 8 cores, one thread each). The counts compare across machines, the minutes do not.
+`rejected_pct`. The tables below are a benchmark, not a test. The counts compare across machines,
+the minutes do not.
 
-| run (192 cycles, one thread, six runs at once on 8 cores) | CPU (min) | points_per_cycle | rejected_pct | iterations_per_cycle |
+`.ci/run` on a clean clone, alone on one 8-core machine, once before the cost work (commit a03ae4d)
+and once after it (commit 0a6303b), CPU from `/usr/bin/time`:
+
+| `.ci/run` | CPU (min) | wall (min) | verdict |
+|---|---|---|---|
+| before (a03ae4d) | 384.7 | 55.7 | SIGNOFF OPEN, faults PASS |
+| after (0a6303b) | 333.7 | 47.9 | SIGNOFF OPEN, faults PASS |
+| after / before | 87% | 0.86 | |
+
+Each bench's cost a run, before and after. The whole runs and trim are read from the two
+`.ci/run`s above (ngspice's analysis time and trim's `cpu_s`). settle and offset are read from
+pairs of `signoff sim` runs of the old and the new bench started together on a loaded machine,
+because the old decks print no count.
+
+| bench, a run | before | after | after / before | figures |
 |---|---|---|---|---|
-| tt, 0.25 FS | 17.7 | 583 | 14% | 2489 |
-| tt, -0.6 FS | 17.6 | 579 | 13% | 2455 |
-| tt, 0 FS | 17.5 | 578 | 13% | 2446 |
-| tt, +0.6 FS | 17.7 | 578 | 13% | 2453 |
-| ss_cold, 0.25 FS | 17.7 | 585 | 14% | 2509 |
-| ff_hot, 0.25 FS | 17.8 | 589 | 14% | 2521 |
+| dc, six whole runs (CPU min each) | 32.3 to 33.4 | 29.0 to 29.7 | 0.89, the machine's own spread | unchanged: 578 to 589 points and 2,446 to 2,521 iterations a cycle, the same codes |
+| settle, tt / ss_cold / ff_hot (Newton iterations) | 53,144 / 52,605 / 53,610 | 35,056 / 34,868 / 34,970 | 0.65 to 0.66 | settle_ns up 0.6 to 1.0 ns, under the old 2 ns step |
+| settle, tt / ss_cold / ff_hot (CPU s, paired) | 277 / 230 / 211 | 189 / 154 / 141 | 0.67 to 0.68 | clock figures within 0.04 ns |
+| offset, nominal sample at tt / ss_cold / ff_hot (CPU s, paired) | 89.6 / 98.0 / 81.9 | 33.2 / 35.7 / 37.0 | 0.36 to 0.45 | within 1 uV |
+| offset, tt, nominal (Newton iterations, paired) | 157,056 | 54,255 | 0.35 | 18 transients before, 6 after |
+| offset, 20 samples at tt (mV, from the two `.ci/run`s) | -6.906 to 9.675 | -6.892 to 9.631 | | 17 samples within 1 uV, samples 14 and 20 one step of the bisection (0.074 mV) off, sample 16 two steps (0.149 mV) |
+| trim, tt / ss_cold / ff_hot (CPU s) | 885 / 930 / 873 | 787 / 822 / 839 | 0.89 / 0.88 / 0.96 | codes and betas within a tenth of the fit's error |
+| cm_startup | unchanged | | 1 | no cut kept its figures |
+
+The whole runs did not change and gave the same codes, yet they took 11% less CPU in the second
+`.ci/run`. Differences of that size are the machine's own spread and not a saving, and CI's ratio
+carries them. The paired runs above, started together, are the fairer measure of each bench. The
+six whole runs take about half of CI's CPU and set its length, and no attempt brought them near
+250 points a cycle (design notes), so CI stays above 40% of its CPU before. The whole run's table,
+from the `.ci/run` of 0a6303b (six runs at once on 8 cores, one thread each):
+
+| run (192 cycles) | CPU (min) | points_per_cycle | rejected_pct | iterations_per_cycle |
+|---|---|---|---|---|
+| tt, 0.25 FS | 29.3 | 583 | 14% | 2489 |
+| tt, -0.6 FS | 29.0 | 579 | 13% | 2455 |
+| tt, 0 FS | 29.1 | 578 | 13% | 2446 |
+| tt, +0.6 FS | 29.1 | 578 | 13% | 2453 |
+| ss_cold, 0.25 FS | 29.7 | 585 | 14% | 2509 |
+| ff_hot, 0.25 FS | 29.4 | 589 | 14% | 2521 |
 
 `make` (target `dc`) runs the first of these, tt at 0.25 FS, and prints a progress line from the
 run's log every 16 cycles. A good run ends with `row dc_mean_error, met on the schematic` and
-`row supply_current, met on the schematic`, after about 17.7 CPU minutes.
+`row supply_current, met on the schematic`, after about 29 CPU minutes.
 
 ## Tools
 
