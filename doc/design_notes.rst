@@ -1045,7 +1045,7 @@ Cost of the trim and start-up benches
    benches stay above a third of their cost (``bench-cost`` in ``signoff/pending``).
 
 Offset samples that moved with the new search
-   Over the 20 samples at tt of the two ``.ci/run`` s before and after the new offset bench, 17
+   Over the 20 samples at tt of the two ``.ci/run`` runs before and after the new offset bench, 17
    samples agreed within 1 uV. Samples 14 and 20 moved by one step of the bisection (0.074 mV at
    the comparator) and sample 16 by two (0.149 mV). The 3-sigma bound moved from 9.675 to
    9.631 mV. The tests now start their prior decision after a 40 ns first phase instead of a full

@@ -85,7 +85,7 @@ Everything that is unmet or not built yet, as `signoff/pending` lists it.
 | model, fault-model-circuit | not built: the model |
 | cal-wiring-run, cal-dither-subtraction, model-mismatch-draws | not built: review cases R1, R2 and R4 |
 | whole-run-cost | unmet: 578 to 589 points and 2,446 to 2,521 Newton iterations a cycle, against at most 250 and 1,000 |
-| bench-cost | unmet: an offset sample at 36 to 45% of its cost before, settle 67 to 68%, trim 93%, cm_startup 100%, against about a third |
+| bench-cost | unmet: an offset sample at 36 to 45% of its cost before, settle 67 to 68%, trim 88 to 96%, cm_startup 100%, against about a third |
 | ci-cost | unmet: `.ci/run` at 87% of its CPU before and 47.9 minutes on 8 cores, against at most 40% and 40 minutes |
 
 ### CPU time
