@@ -136,6 +136,10 @@ chopper held, change of u1 a cycle from 5 mV (mV)                      2.425    
 chopper running, fs/2 part from 5 mV (mV)                              5.932           5.937           5.950
 =====================================================================  ==============  ==============  ==============  ==============================
 
+integ1_settling is read in phase 2 of cycles 10 and 11 after power-up, while ota1's bias is still
+settling, and is shorter there than in steady operation. Its row is judged on the extracted first
+integrator, which is not drawn yet (integ1-layout).
+
 The noise is an estimate from .noise of the integrators held in phase 2 and from kT/C of every
 sampled capacitor, each referred to the input from 1 Hz to 8 kHz (``scileak.noise``). It is not a
 simulation of the clocked circuit. The chopper is held in the noise run, and ota1's flicker is

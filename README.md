@@ -39,7 +39,7 @@ its state at the three corners.
 | dc_mean_error | at most 1 % FS | 0 to 0.0326 % FS | met at tt, ss_cold, ff_hot |
 | dc_transfer | at most 1 % FS | 0.0163 to 0.0423 % FS | met at tt xin_fs=-0.6, tt xin_fs=0.0, tt xin_fs=0.6 |
 | supply_current | at most 60 uA | 20.36 uA | met at tt |
-| integ1_settling | at most 400 ns | 123.6 to 183.1 ns | met at tt, ss_cold, ff_hot |
+| integ1_settling | at most 400 ns | 123.6 to 183.1 ns | met on the schematic at tt, ss_cold, ff_hot. The extracted row waits for integ1-layout |
 | comparator_offset | -40 to 40 mV | -6.892 to 9.631 mV | met at tt (mean and 3 sigma of 20 seeds) |
 | ota1_phase_margin | at least 60 deg | 96.28 to 96.96 deg | met at tt, ss_cold, ff_hot |
 | ota2_phase_margin | at least 60 deg | 94.53 to 95 deg | met at tt, ss_cold, ff_hot |
@@ -68,6 +68,9 @@ its state at the three corners.
 | chopper_residual (own) | -0.1 to 0.1 mV a cycle | -0.01084 to -0.006601 mV a cycle | met at tt, ss_cold, ff_hot |
 | integ2_pole (own) | at least 0.97 | 0.9791 to 0.9819 | met at tt, ss_cold, ff_hot |
 | bootswitch_stress (own) | at most 1.6 V | 1.115 to 1.405 V | met at tt, ss_cold, ff_hot |
+
+integ1_settling is read in phase 2 of cycles 10 and 11 after power-up, while ota1's bias is still
+settling, and is shorter there than in steady operation.
 
 ### Open items
 
